@@ -1,0 +1,91 @@
+Design review
+=============
+
+Each row below is a case in which the design, as first planned, would fail. The table gives its severity, the fix or the reason for none, and the test or run that covers the case. Where that test does not exist yet, the row names the issue that will build it, or the row of signoff/pending that stands for it until then.
+
+Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scripts or short operating-point runs, and their fixes went into the design before any cell was drawn. Rows R2-1 to R2-4 come from a second pass over the plan and have not been simulated yet. Each concerns a part that is not built, so its fix is a rule for that part, and the run in its last column is the one that will show whether the case holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - The headers and the aon_buf_x2 that drives them leave no signal output in use. Yosys opt_clean and the flow's eliminate_dead_logic delete them, so the routed block has nothing to drive VDDV.
+     - blocker
+     - Those instances carry the keep attribute, and set_dont_touch protects them in PRE_FLOORPLAN_TCL.
+     - Issue 3, by signoff routed (every row cell used). The count of headers in the routed database comes with the header work, on signoff/pending.
+   * - DR-2
+     - Our cells are dont_use, so buffer_ports and the repair steps insert kit buffers powered from VDDV on sleep, iso, ret_n and the isolated outputs. In sleep the sleep buffer falls with VDDV, the header turns back on and VDDV hovers, so the clamps let go. The gate-level run cannot see it, because the kit models have no supply pins.
+     - blocker
+     - DONT_BUFFER_PORTS is set and those nets are dont_touch. Our own always-on net check reads the routed database.
+     - Issue 3, by the always-on net check, with a planted netlist that has a kit buffer on sleep and must fail.
+   * - DR-3
+     - A VDD track reaching across the VDDV line shorts VDD to VDDV under any VDDV strap via stack near the cell centre, and its end came within 0.08 um of a VSS stack pad, below M2.b. With the planned strap pitch, most placements of a double-height cell would hit one.
+     - major
+     - VDDV runs on the Metal1 rails only, joined by Metal2 straps outside the rows. The VDD stripe runs on the VDDV line, and the track spans y = 2.40 to 5.16 um.
+     - Issue 3, by signoff routed DRC and LVS and by a block test that places a double-height cell under every VSS strap.
+   * - DR-4
+     - With the island 2.04 um from the side edges, a neighbouring o21ai_1, nor2b_1, dlhq_1 or slgcp_1, whose NWell reaches up to 0.30 um past its side, comes within 1.74 um of the island, under the 1.8 um of NW.b1. The NWell of dlhq_1 also starts 1.595 um above its VSS line, so the island needs a vertical limit as well.
+     - major
+     - The island stays inside x = 2.10 to W - 2.10 and y = 0.21 to 7.35 um. The template program scans sg13g2_stdcell.gds and fails on a kit cell that reaches further.
+     - Issue 2, by the template scan's tests and by signoff abutment with o21ai_1, nor2b_1 and dlhq_1 named in library.abuts.
+   * - DR-5
+     - In sleep RESET_B sits near 0 V, so only RETN keeps the slave's clear enable off. An NMOS strike of the reference paper's 34.22 fC on that node overcomes its pull-up long enough to drag Q past the trip point of QB2, and nothing restores Q afterwards.
+     - major
+     - The clear stack inside the latch has a series device gated by RETN. The clear-enable and pass-enable nodes are struck like the storage nodes.
+     - Issue 4 for the circuit. The Qcrit and paper-charge runs on both enable nodes come with the Qcrit study, on signoff/pending.
+   * - DR-6
+     - The Yosys and routed netlists carry no supplies. With USE_POWER_PINS our supply ports float and every output is X, and without it no cell can lose power. Toggling a timing notifier that starts at X changes nothing.
+     - major
+     - The bench build writes a powered copy of each netlist and fails on any unconnected supply. Notifiers start at 0 and are toggled in sleep.
+     - Issue 3, by a test with one supply left open that must fail to build. The skip-RETN run, which must lose the code, comes with the header work, on signoff/pending.
+   * - DR-7
+     - The Qcrit bisection never simulated its end points. A node that never flips came out near the top of the range, and a broken deck that flips at any charge came out near zero and let both margins pass.
+     - major
+     - A 0 fC run must hold or the bench fails. The charge then doubles from 1 fC until a run flips, up to 512 fC, and a node that holds at 512 fC is reported as a lower bound and listed apart.
+     - Issue 4, where the delay sweep first uses the search, by unit tests against stub circuits that never flip, always flip or print garbage.
+   * - DR-8
+     - Ten bisection steps over 100 fC leave a step of about 0.1 fC, so a true 0.2 fC margin can read just under the limit and fail, and a margin just under the limit can read well over it and pass.
+     - major
+     - The search bisects until its bounds are 0.01 fC apart. A margin is the delayed variant's lower bound minus the conventional variant's upper bound.
+     - Issue 4 for the search resolution. Unit tests with margins just either side of 0.2 fC come with the Qcrit study, on signoff/pending.
+   * - DR-9
+     - Characterising rdffr_x1 on the kit's full grids takes about 1,180 runs per corner, roughly twice the 2-core time planned for all of Release 1, and Release 2's flip-flops would break the 60-minute CI limit.
+     - blocker
+     - One transient per input slew carries a copy of the cell for each load, and constraint grids are 3 by 3 with warm-started searches. CI prints every step's time, and the 2-core total is measured at the first sequential cell before the next is added.
+     - .ci/run prints the time of every step today. The 2-core total with rdffr_x1 in is issue 4.
+   * - DR-10
+     - An even-site rule for cell widths assumed Metal2 tracks on the 0.48 um site grid. The platform's Metal2 tracks are 0.42 um apart, so the rule gained nothing and cost aon_buf_x2 a site.
+     - minor
+     - The rule is dropped. The track stays at W / 2, which a flip leaves in place at any width.
+     - None needed.
+   * - DR-11
+     - A 0.44 by 0.44 um crossing of track and stripe holds one Via2 cut of about 20 ohm, rated 0.4 mA, below a header whose rush current peaks at 3.6 mA and whose on-resistance is already close to its limit at the slow corner.
+     - minor
+     - Track and stripe are 0.64 um wide, with two cuts at each crossing. The block reports its in-block switch resistance.
+     - Issue 3 for the block report. Its resistance figure needs the headers and comes with the header work, on signoff/pending.
+   * - R2-1
+     - Sleep can start in the middle of a conversion. The state register, an rdffr_x1, still says converting on wake, but the bit pointer in kit flip-flops comes up random, so done never rises or rises with a wrong code. A bench that only sleeps after a finished conversion passes.
+     - major
+     - Rule for the SAR control block: the bit pointer is built from rdffr_x1 like the rest of the state, and the sleep-wake bench also sleeps after the fifth bit and must finish with the right code.
+     - Issue 4 for the registers. The mid-conversion sleep-wake run comes with the header work, on signoff/pending.
+   * - R2-2
+     - If a Via2 cut is missed, or a later legalisation moves a double-height cell after its cuts are placed, its VDD track no longer meets the stripe and the latch or header has no supply. The powered netlist is written with VDD on every instance and the always-on net check reads signal nets only, so no planned check would notice.
+     - major
+     - Rule for the block flow: the cuts go in after the last step that can move a cell, and an own check on the final routed database fails unless every VDD pin of our cells reaches the VDD port through metal and vias without touching VDDV.
+     - Issue 3, by that check, with a planted missing cut that must fail.
+   * - R2-3
+     - The wake sequence gives an order but no wait. If RETN rises while VDDV is still coming up, the VDDV buffers still hold RESET_B near 0 V, so !RESET_B & RETN clears the retained state. The gate-level header model brings VDDV up at once, so simulation cannot show it.
+     - major
+     - Rule for the retention flip-flop and the block: a minimum time from SLEEP falling to ISO falling and RETN rising, taken from a slow-corner wake run with the block's VDDV load, is stated in the rdffr_x1 datasheet and given to the header model.
+     - Issue 4 for the datasheet's sleep and wake table. The wake run and the header model's delay come with the header work, on signoff/pending.
+   * - R2-4
+     - In sleep with Q at 1, a strike on the pass-enable node opens the pass gate, and the unpowered master's output PMOS conducts from Q to VDDV at 0 V. Q falls, QB2 flips and cuts the restoring stack, so the delay does not help. With the enable nodes left out of the storage-node list, qcrit.worst_margin_fc can miss this.
+     - major
+     - Rule for rdffr_x1 and its study variants: a second transmission gate driven directly by RETN sits in series with the pass gate, and both enable nodes count in qcrit.worst_margin_fc.
+     - Issue 4 for the circuit. The margin over both enable nodes comes with the Qcrit study, on signoff/pending.

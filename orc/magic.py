@@ -1,0 +1,208 @@
+"""Magic Tcl writer for the library's layouts."""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# kit rules the drawing helpers use
+CONT = 0.16
+CONT_PITCH = 0.34
+CONT_ACTIV_ENCLOSURE = 0.07
+CONT_POLY_ENCLOSURE = 0.07
+CONT_GATE_SPACE = 0.11
+M1_CONT_EXTENSION = 0.05
+VIA1_TILE = 0.20
+VIA1_METAL_EXTENSION = 0.05
+VIA2_TILE = 0.20
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MagicError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not path.is_file():
+        raise MagicError(f"no Magic set-up for ihp-sg13g2 under PDK_ROOT: {path}")
+    return path
+
+
+def load_template(path=None):
+    path = pathlib.Path(path) if path else ROOT / "tech" / "template.toml"
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def um(value):
+    return f"{round(value, 4):g}um"
+
+
+class Cell:
+    """A cell drawn as a list of Magic paint, erase and label commands."""
+
+    def __init__(self, name, width, height):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.commands = []
+        self.mask_hints = {}
+        self.labels = []
+
+    # primitives
+
+    def paint(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise MagicError(f"{self.name}: empty {layer} box {x1} {y1} {x2} {y2}")
+        self.commands.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
+        self.commands.append(f"paint {layer}")
+
+    def erase(self, layer, x1, y1, x2, y2):
+        self.commands.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
+        self.commands.append(f"erase {layer}")
+
+    def hint(self, mask, x1, y1, x2, y2):
+        """Adds a rectangle to a generated mask layer (Magic's MASKHINTS_ property)."""
+        self.mask_hints.setdefault(mask, []).append((x1, y1, x2, y2))
+
+    def label(self, name, layer, x1, y1, x2, y2, use="signal", direction="input"):
+        self.labels.append((name, layer, x1, y1, x2, y2, use, direction))
+
+    # contacts
+
+    def contacts(self, kind, x, y1, y2, metal=True):
+        """A column of diffusion contacts centred at x, filling y1..y2 of the diffusion."""
+        span = y2 - y1 - 2 * CONT_ACTIV_ENCLOSURE
+        count = int((span - CONT) / CONT_PITCH + 1e-6) + 1
+        if count < 1:
+            raise MagicError(f"{self.name}: no room for a contact at x {x} between y {y1} and {y2}")
+        first = (y1 + y2) / 2 - ((count - 1) * CONT_PITCH + CONT) / 2
+        for index in range(count):
+            bottom = first + index * CONT_PITCH
+            self.paint(kind, x - CONT / 2, bottom, x + CONT / 2, bottom + CONT)
+        if metal:
+            self.paint("m1", x - CONT / 2, first - M1_CONT_EXTENSION,
+                       x + CONT / 2, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION)
+        return first - M1_CONT_EXTENSION, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION
+
+    def poly_contact(self, x, y, pad_x=0.0, pad_y=0.0):
+        """A poly contact centred at (x, y), with its poly landing and a Metal1 pad."""
+        half = CONT / 2
+        self.paint("poly", x - half - CONT_POLY_ENCLOSURE, y - half - CONT_POLY_ENCLOSURE,
+                   x + half + CONT_POLY_ENCLOSURE, y + half + CONT_POLY_ENCLOSURE)
+        self.paint("pc", x - half, y - half, x + half, y + half)
+        self.paint("m1", x - half - pad_x, y - half - M1_CONT_EXTENSION - pad_y,
+                   x + half + pad_x, y + half + M1_CONT_EXTENSION + pad_y)
+
+    def via1(self, x, y, horizontal=True):
+        """One Via1 cut centred at (x, y); the metals extend along the given direction."""
+        half = VIA1_TILE / 2
+        ext_x = VIA1_METAL_EXTENSION if horizontal else 0.0
+        ext_y = 0.0 if horizontal else VIA1_METAL_EXTENSION
+        self.paint("m1", x - half - ext_x, y - half - ext_y, x + half + ext_x, y + half + ext_y)
+        self.paint("m2", x - half - ext_x, y - half - ext_y, x + half + ext_x, y + half + ext_y)
+        self.paint("via1", x - half, y - half, x + half, y + half)
+
+    # output
+
+    def tcl(self, gds):
+        lines = ["drc off", "snap internal", f"load {self.name} -silent", "select top cell",
+                 "erase *"]
+        lines += self.commands
+        for mask, boxes in sorted(self.mask_hints.items()):
+            values = " ".join(f"{round(v, 4):g}" for box in boxes for v in box)
+            lines.append(f"property MASKHINTS_{mask} \"{values}\"")
+        for name, layer, x1, y1, x2, y2, use, direction in self.labels:
+            lines.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
+            lines.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
+            lines.append("port make")
+            lines.append(f"port use {use}")
+            lines.append(f"port class {direction}")
+        lines.append(f"box 0um 0um {um(self.width)} {um(self.height)}")
+        lines.append("property FIXED_BBOX [box values]")
+        lines.append("select top cell")
+        lines.append(f"gds write {gds}")
+        lines.append("quit -noprompt")
+        return "\n".join(lines) + "\n"
+
+    def write(self, gds):
+        gds = pathlib.Path(gds).resolve()
+        work = ROOT / "build" / "magic" / self.name
+        work.mkdir(parents=True, exist_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        if gds.exists():
+            gds.unlink()
+        script = work / f"{self.name}.tcl"
+        script.write_text(self.tcl(gds))
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+            cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        (work / "magic.out").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not gds.is_file():
+            raise MagicError(f"{self.name}: Magic did not write {gds}; see {work / 'magic.out'}")
+        problems = [line for line in result.stdout.splitlines() if "problems occurred" in line]
+        if problems:
+            raise MagicError(f"{self.name}: Magic reported a problem while writing GDS: {problems[0]}")
+        return gds
+
+
+# row furniture
+
+TAP_CONT_X = 0.16
+
+
+def rail(cell, tpl, name, y, use):
+    half = tpl["rails"]["width"] / 2
+    cell.paint("m1", 0.0, y - half, cell.width, y + half)
+    cell.label(name, "m1", 0.0, y - half, cell.width, y + half, use=use, direction="inout")
+
+
+def tap_contacts(cell, kind, y):
+    """Tap contacts on the site pitch along a rail line."""
+    pitch = 0.48
+    for index in range(round(cell.width / pitch)):
+        x = index * pitch + TAP_CONT_X
+        cell.paint(kind, x, y - CONT / 2, x + CONT, y + CONT / 2)
+
+
+def ptap(cell, tpl, y):
+    low, high = tpl["ptap"]["activ_y"]
+    cell.paint("ptap", 0.0, y + low, cell.width, y + high)
+    tap_contacts(cell, "ptapc", y)
+    ext = tpl["ptap"]["psd_x_extension"]
+    low, high = tpl["ptap"]["psd_y"]
+    cell.hint("PSD", -ext, y + low, cell.width + ext, y + high)
+
+
+def single_row(cell, tpl):
+    """Rails, taps, NWell and the PMOS pSD band of a one-row cell on VDDV and VSS."""
+    height = tpl["site"]["height"]
+    rail(cell, tpl, "VSS", 0.0, "ground")
+    rail(cell, tpl, "VDDV", height, "power")
+    ptap(cell, tpl, 0.0)
+    low, high = tpl["ntap"]["activ_y"]
+    cell.paint("ntap", 0.0, low, cell.width, high)
+    tap_contacts(cell, "ntapc", height)
+    ext = tpl["nwell"]["x_extension"]
+    low, high = tpl["nwell"]["y"]
+    cell.paint("nwell", -ext, low, cell.width + ext, high)
+    ext = tpl["pmos_psd"]["x_extension"]
+    low, high = tpl["pmos_psd"]["y"]
+    cell.hint("PSD", -ext, low, cell.width + ext, high)
+
+
+def main(build):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    try:
+        build().write(args.out)
+    except MagicError as error:
+        sys.exit(f"layout: {error}")

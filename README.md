@@ -1,0 +1,60 @@
+# orbitretentioncells
+
+orbitretentioncells is a library of power-gating and retention cells for IHP SG13G2. Its cells are placed in the rows of sg13g2_stdcell beside the kit's own cells, and they let a digital block switch its supply off and keep its state while it sleeps.
+
+In a switched block the Metal1 rail between two rows carries the virtual supply VDDV, which PMOS header switches feed from the true supply VDD. VDD stays on during sleep and also supplies the retention latches and the always-on gates. It reaches our cells only on a Metal2 track at the middle of the cell, never on a shared rail. A cell that holds a PMOS on VDD needs an NWell island of its own, well clear of the row's VDDV well, so it is two rows high with rails VSS, VDDV and VSS. Every number of the row template is in tech/template.toml.
+
+A 10-bit SAR control block, built from the kit's cells and ours, will be placed and routed with OpenROAD to show that the cells work in a real block.
+
+## Cells
+
+Release 1 has four cells. aon_buf_x2 and iso_and_x1 are being built now, and rdffr_x1 and sw_hdr_x8 follow.
+
+| cell | rows | supplies | function | state |
+| --- | --- | --- | --- | --- |
+| aon_buf_x2 | 2 | VDD, VSS | X = A, keeps driving while VDDV is off | in progress |
+| iso_and_x1 | 1 | VDDV, VSS | Y = A & !ISO, held low while ISO is high, also with VDDV off | in progress |
+| rdffr_x1 | 2 | VDDV, VDD | rising-edge DFF, RESET_B low clears, RETN low retains | not started |
+| sw_hdr_x8 | 2 | VDD to VDDV | PMOS header, off while SLEEP is high | not started |
+
+Release 2 adds sw_hdr_x2, sw_hdr_ack_x4, iso_or_x1, rdffr_hard_x1, rdff_x2 and aon_inv_x1.
+
+## Tools
+
+The project runs Magic, Netgen, ngspice, KLayout (with its Python module), OpenSTA, Yosys, Icarus Verilog and OpenROAD as they are installed on the machine, with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. Python 3 with pytest runs the unit tests.
+
+The library is signed off by `signoff`, a command the project needs but does not contain. `signoff run signoff/cells.toml` judges the whole library. Only a run that ends with SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN has failed only on items that stand in signoff/pending, each with its reason, and those rows are the work still open.
+
+## Building and testing
+
+Two commands are needed, both run from the repository root.
+
+| command | what it does |
+| --- | --- |
+| `make` | sets up pytest, draws the layouts, extracts them, writes LEF, characterises Liberty at tt and ss and fills the Verilog specify blocks |
+| `make test` | everything `make` does, then the unit tests, `signoff run signoff/cells.toml` and a listing of signoff/pending |
+
+Layouts, extracted netlists and freshly built views go to build/ only. The Liberty and LEF files in lib/ and lef/ are committed, and signoff checks that they match the ones just built. After a change that moves them, `make views` copies the built files over the committed ones.
+
+`make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read the pending list it prints at the end.
+
+## CI
+
+.ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
+
+On 2 cores (taskset -c 0,1) a whole CI run takes [2-core CI time], measured in [the run that gave it].
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| tech/template.toml | the row template |
+| cells/NAME/ | layout program, CDL, Verilog model, cell description and datasheet of each cell |
+| orc/ | the Python package: Magic writer, LEF writer, characteriser, Liberty writer, Qcrit study, node spacing |
+| benches/ | the decks of signoff's own benches |
+| blocks/sar_ctrl/ | RTL, bench, flow configuration and Tcl steps of the SAR control block |
+| lib/, lef/ | committed Liberty and LEF |
+| signoff/ | cells.toml, seu.toml, their locked limits and the pending list |
+| tests/ | unit tests, with tests/cases/ for our inputs, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
+| doc/ | the design review table, the Qcrit study and the comparison with the kit's cells |
+| .ci/run | the CI script |
