@@ -20,6 +20,12 @@ VIA1_TILE = 0.20
 VIA1_METAL_EXTENSION = 0.05
 VIA2_TILE = 0.20
 
+# Magic's gdsii style draws nBuLay (32/0) under every NWell that holds an ntap
+# and the Substrate marker (40/0) over every ptap. The kit's cells carry
+# neither, and Magic reads a narrow nBuLay back as a pnpMPA, so the writer
+# deletes both from the GDS it keeps.
+DROPPED_LAYERS = ((32, 0), (40, 0))
+
 
 class MagicError(RuntimeError):
     pass
@@ -92,6 +98,21 @@ class Cell:
                        x + CONT / 2, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION)
         return first - M1_CONT_EXTENSION, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION
 
+    def contact_row(self, kind, x1, x2, y, metal=True):
+        """A row of diffusion contacts centred at y, filling x1..x2 of the diffusion."""
+        span = x2 - x1 - 2 * CONT_ACTIV_ENCLOSURE
+        count = int((span - CONT) / CONT_PITCH + 1e-6) + 1
+        if count < 1:
+            raise MagicError(f"{self.name}: no room for a contact at y {y} between x {x1} and {x2}")
+        first = (x1 + x2) / 2 - ((count - 1) * CONT_PITCH + CONT) / 2
+        for index in range(count):
+            left = first + index * CONT_PITCH
+            self.paint(kind, left, y - CONT / 2, left + CONT, y + CONT / 2)
+        if metal:
+            self.paint("m1", first - M1_CONT_EXTENSION, y - CONT / 2,
+                       first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION, y + CONT / 2)
+        return first - M1_CONT_EXTENSION, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION
+
     def poly_contact(self, x, y, pad_x=0.0, pad_y=0.0):
         """A poly contact centred at (x, y), with its poly landing and a Metal1 pad."""
         half = CONT / 2
@@ -150,7 +171,20 @@ class Cell:
         problems = [line for line in result.stdout.splitlines() if "problems occurred" in line]
         if problems:
             raise MagicError(f"{self.name}: Magic reported a problem while writing GDS: {problems[0]}")
+        drop_layers(gds)
         return gds
+
+
+def drop_layers(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    for layer, datatype in DROPPED_LAYERS:
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            layout.delete_layer(index)
+    layout.write(str(gds))
 
 
 # row furniture
@@ -179,6 +213,33 @@ def ptap(cell, tpl, y):
     ext = tpl["ptap"]["psd_x_extension"]
     low, high = tpl["ptap"]["psd_y"]
     cell.hint("PSD", -ext, y + low, cell.width + ext, y + high)
+
+
+def double_row(cell, tpl):
+    """Rails and taps of a two-row cell: VSS, VDDV and VSS; the VDDV rail has no tap."""
+    height = tpl["double"]["height"]
+    uses = {"VSS": "ground", "VDDV": "power"}
+    for name, y in tpl["double"]["rails"]:
+        rail(cell, tpl, name, y, uses[name])
+    ptap(cell, tpl, 0.0)
+    ptap(cell, tpl, height)
+
+
+def vdd_track(cell, tpl):
+    """The Metal2 VDD track at the middle of a two-row cell; returns its box."""
+    track = tpl["vdd_track"]
+    x1 = cell.width / 2 - track["width"] / 2
+    x2 = cell.width / 2 + track["width"] / 2
+    y1, y2 = track["y"]
+    cell.paint("m2", x1, y1, x2, y2)
+    cell.label(track["pin"], "m2", x1, y1, x2, y2, use="power", direction="inout")
+    return x1, y1, x2, y2
+
+
+def island_box(cell, tpl):
+    margin = tpl["island"]["side_margin"]
+    low, high = tpl["island"]["y"]
+    return margin, low, cell.width - margin, high
 
 
 def single_row(cell, tpl):

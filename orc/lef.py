@@ -1,0 +1,294 @@
+"""LEF abstract of a cell from its GDS and its cell description."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from orc import template as tpl
+
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+# routing layers with their pin and text layers, bottom up, and the cuts between them
+METALS = (("Metal1", "Metal1_pin", "Metal1_text"), ("Metal2", "Metal2_pin", "Metal2_text"))
+CUTS = ("Via1",)
+RESERVED = ("Via2", "Metal3")
+
+
+class LefError(Exception):
+    pass
+
+
+# cell description
+
+def read_cell(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise LefError(f"{path}: cell description not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{path}: not valid TOML ({error})") from None
+
+    name = data.get("name")
+    if not isinstance(name, str) or not name:
+        raise LefError(f"{path}: missing name")
+    rows = data.get("rows")
+    if rows not in (1, 2):
+        raise LefError(f"{path}: rows must be 1 or 2, not {rows!r}")
+
+    supplies = data.get("supplies")
+    if not isinstance(supplies, dict) or not supplies:
+        raise LefError(f"{path}: missing [supplies]")
+    uses = {}
+    for supply, kind in supplies.items():
+        if isinstance(kind, str) and kind.endswith("_power"):
+            uses[supply] = "POWER"
+        elif isinstance(kind, str) and kind.endswith("_ground"):
+            uses[supply] = "GROUND"
+        else:
+            raise LefError(f"{path}: supply {supply} has no power or ground type ({kind!r})")
+
+    pins = []
+    for entry in data.get("pin", []):
+        pin = entry.get("name") if isinstance(entry, dict) else None
+        direction = entry.get("direction") if isinstance(entry, dict) else None
+        if not isinstance(pin, str) or not pin:
+            raise LefError(f"{path}: a [[pin]] has no name")
+        if direction not in DIRECTIONS:
+            raise LefError(f"{path}: pin {pin} has direction {direction!r}")
+        if pin in uses or pin in (p for p, _ in pins):
+            raise LefError(f"{path}: pin {pin} is listed twice")
+        pins.append((pin, DIRECTIONS[direction]))
+    if not pins:
+        raise LefError(f"{path}: no [[pin]]")
+    return {"name": name, "rows": rows, "supplies": uses, "pins": pins}
+
+
+# layout
+
+def read_gds(path, cell_name):
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: GDS file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: unreadable GDS ({error})") from None
+    if not layout.has_cell(cell_name):
+        raise LefError(f"{path}: no cell {cell_name}")
+    return layout, layout.cell(cell_name)
+
+
+def rectangles(region, dbu, where):
+    """Integer (x0, y0, x1, y1) rectangles covering a region exactly, sorted."""
+    import klayout.db as db
+
+    boxes = []
+    for polygon in region.each():
+        for part in polygon.decompose_convex(db.Polygon.PO_horizontal):
+            if not part.is_box():
+                raise LefError(f"{where}: shape {polygon} is not Manhattan")
+            box = part.bbox()
+            boxes.append((box.left, box.bottom, box.right, box.top))
+    return sorted(boxes, key=lambda b: (b[1], b[0], b[3], b[2]))
+
+
+class Abstract:
+    """Pins and obstructions of one cell, in database units."""
+
+    def __init__(self, name, width, height, dbu):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.dbu = dbu
+        self.pins = []      # (name, direction, use, shape, {layer: [rect]})
+        self.obstructions = {}
+
+    def um(self, value):
+        nanometres = value * self.dbu * 1000
+        if abs(nanometres - round(nanometres)) > 1e-6:
+            raise LefError(f"{self.name}: coordinate {value * self.dbu} um is off the 1 nm grid")
+        return f"{round(nanometres) / 1000:.3f}"
+
+
+def extract(layout, cell, description, template, where):
+    import klayout.db as db
+
+    dbu = layout.dbu
+
+    def spot(box):
+        return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})"
+
+    def index(name):
+        layer, datatype = template.layer(name)
+        return layout.layer(layer, datatype)
+
+    for name in RESERVED:
+        if not db.Region(cell.begin_shapes_rec(index(name))).is_empty():
+            raise LefError(f"{where}: the cell draws on {name}, which is reserved for the block")
+
+    # size
+    boundary = [shape for shape in cell.shapes(index("prBoundary")).each() if not shape.is_text()]
+    if not boundary:
+        raise LefError(f"{where}: no prBoundary in {cell.name}")
+    if len(boundary) > 1 or not boundary[0].is_box():
+        raise LefError(f"{where}: the prBoundary of {cell.name} is not one box")
+    box = boundary[0].box
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{where}: the prBoundary of {cell.name} does not start at the origin")
+    width, height = box.right * dbu, box.top * dbu
+    try:
+        template.sites(width)
+    except tpl.TemplateError as error:
+        raise LefError(f"{where}: {error}") from None
+    rows_height = template.cell_height(description["rows"])
+    if tpl.nm(height) != tpl.nm(rows_height):
+        raise LefError(f"{where}: height {height:.3f} um, but {description['rows']} rows are {rows_height} um")
+    abstract = Abstract(cell.name, box.right, box.top, dbu)
+
+    # labels and the metal under them
+    ports = {}          # pin name -> {metal: set of component indexes}
+    merged = {}         # metal -> (component polygons, {component index: pin name})
+    for metal, pin_layer, text_layer in METALS:
+        components = list(db.Region(cell.begin_shapes_rec(index(metal))).merged().each())
+        pin_boxes = [shape.bbox() for shape in cell.shapes(index(pin_layer)).each() if not shape.is_text()]
+        texts = []
+        for layer in (text_layer, pin_layer):
+            for shape in cell.shapes(index(layer)).each():
+                if shape.is_text():
+                    point = shape.text.trans.disp
+                    texts.append((shape.text.string, db.Point(point.x, point.y)))
+
+        metal_region = db.Region(components)
+        for pin_box in pin_boxes:
+            if not (db.Region(pin_box) - metal_region).is_empty():
+                raise LefError(f"{where}: pin shape {spot(pin_box)} on {metal} is not covered by {metal}")
+            if not any(pin_box.contains(point) for _, point in texts):
+                raise LefError(f"{where}: pin shape {spot(pin_box)} on {metal} has no label")
+
+        owner = {}
+        for text, point in sorted(texts, key=lambda item: (item[0], item[1].x, item[1].y)):
+            hits = [number for number, polygon in enumerate(components) if polygon.inside(point)]
+            if not hits:
+                raise LefError(f"{where}: label {text} at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) is on no {metal}")
+            if not any(pin_box.contains(point) for pin_box in pin_boxes):
+                continue
+            for number in hits:
+                if owner.setdefault(number, text) != text:
+                    raise LefError(f"{where}: labels {owner[number]} and {text} are on one {metal} shape")
+                ports.setdefault(text, {}).setdefault(metal, set()).add(number)
+        merged[metal] = (components, owner)
+
+    # pins against the cell description
+    expected = [pin for pin, _ in description["pins"]] + list(description["supplies"])
+    for text in sorted(ports):
+        if text not in expected:
+            raise LefError(f"{where}: label {text} is no pin or supply of the cell description")
+    for pin in expected:
+        if pin not in ports:
+            raise LefError(f"{where}: {pin} of the cell description has no pin label in the layout")
+
+    def geometry(metal, numbers):
+        components = merged[metal][0]
+        region = db.Region([components[number] for number in sorted(numbers)])
+        return rectangles(region, dbu, where)
+
+    entries = [(pin, direction, "SIGNAL") for pin, direction in description["pins"]]
+    entries += [(supply, "INOUT", use) for supply, use in description["supplies"].items()]
+    for pin, direction, use in entries:
+        shapes = {metal: geometry(metal, numbers) for metal, numbers in ports[pin].items()}
+        shape = "ABUTMENT" if use != "SIGNAL" and template.rail_layer in shapes else None
+        abstract.pins.append((pin, direction, use, shape, shapes))
+
+    # everything else blocks
+    for metal, _, _ in METALS:
+        components, owner = merged[metal]
+        numbers = [number for number in range(len(components)) if number not in owner]
+        if numbers:
+            abstract.obstructions[metal] = geometry(metal, numbers)
+    for cut in CUTS:
+        region = db.Region(cell.begin_shapes_rec(index(cut))).merged()
+        if not region.is_empty():
+            abstract.obstructions[cut] = rectangles(region, dbu, where)
+    return abstract
+
+
+# writer
+
+LAYER_ORDER = ("Metal1", "Via1", "Metal2")
+
+
+def format_macro(abstract, site):
+    um = abstract.um
+    name = abstract.name
+    lines = [
+        f"# Generated by orc.lef from the layout and cell description of {name}; do not edit.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(abstract.width)} BY {um(abstract.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site} ;",
+    ]
+
+    def layers(shapes, indent):
+        out = []
+        for layer in sorted(shapes, key=LAYER_ORDER.index):
+            out.append(f"{indent}LAYER {layer} ;")
+            for x0, y0, x1, y1 in shapes[layer]:
+                out.append(f"{indent}  RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
+        return out
+
+    for pin, direction, use, shape, shapes in abstract.pins:
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if shape:
+            lines.append(f"    SHAPE {shape} ;")
+        lines.append("    PORT")
+        lines += layers(shapes, "      ")
+        lines += ["    END", f"  END {pin}"]
+    if abstract.obstructions:
+        lines.append("  OBS")
+        lines += layers(abstract.obstructions, "    ")
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def build(gds, cell_path, template_path=None):
+    template = tpl.load(template_path)
+    description = read_cell(cell_path)
+    layout, cell = read_gds(gds, description["name"])
+    abstract = extract(layout, cell, description, template, str(gds))
+    return format_macro(abstract, template.site_name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m orc.lef")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cell", required=True, help="cells/NAME/cell.toml")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--template", help="row template, by default tech/template.toml")
+    args = parser.parse_args(argv)
+    try:
+        text = build(args.gds, args.cell, args.template)
+    except (LefError, tpl.TemplateError) as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
