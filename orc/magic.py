@@ -5,7 +5,8 @@ import os
 import pathlib
 import subprocess
 import sys
-import tomllib
+
+from orc import template
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -42,9 +43,7 @@ def magicrc():
 
 
 def load_template(path=None):
-    path = pathlib.Path(path) if path else ROOT / "tech" / "template.toml"
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    return template.load(path)
 
 
 def um(value):
@@ -193,70 +192,67 @@ TAP_CONT_X = 0.16
 
 
 def rail(cell, tpl, name, y, use):
-    half = tpl["rails"]["width"] / 2
+    half = tpl.rail_width / 2
     cell.paint("m1", 0.0, y - half, cell.width, y + half)
     cell.label(name, "m1", 0.0, y - half, cell.width, y + half, use=use, direction="inout")
 
 
-def tap_contacts(cell, kind, y):
+def tap_contacts(cell, tpl, kind, y):
     """Tap contacts on the site pitch along a rail line."""
-    pitch = 0.48
-    for index in range(round(cell.width / pitch)):
+    pitch = tpl.site_width
+    for index in range(tpl.sites(cell.width)):
         x = index * pitch + TAP_CONT_X
         cell.paint(kind, x, y - CONT / 2, x + CONT, y + CONT / 2)
 
 
 def ptap(cell, tpl, y):
-    low, high = tpl["ptap"]["activ_y"]
+    taps = tpl.section("ptap")
+    low, high = taps["activ_y"]
     cell.paint("ptap", 0.0, y + low, cell.width, y + high)
-    tap_contacts(cell, "ptapc", y)
-    ext = tpl["ptap"]["psd_x_extension"]
-    low, high = tpl["ptap"]["psd_y"]
+    tap_contacts(cell, tpl, "ptapc", y)
+    ext = taps["psd_x_extension"]
+    low, high = taps["psd_y"]
     cell.hint("PSD", -ext, y + low, cell.width + ext, y + high)
+
+
+RAIL_USE = {"VSS": "ground", "VDDV": "power"}
+
+
+def rails(cell, tpl, rows):
+    for name, y in tpl.rails(rows):
+        rail(cell, tpl, name, y, RAIL_USE[name])
+        if name == "VSS":
+            ptap(cell, tpl, y)
 
 
 def double_row(cell, tpl):
     """Rails and taps of a two-row cell: VSS, VDDV and VSS; the VDDV rail has no tap."""
-    height = tpl["double"]["height"]
-    uses = {"VSS": "ground", "VDDV": "power"}
-    for name, y in tpl["double"]["rails"]:
-        rail(cell, tpl, name, y, uses[name])
-    ptap(cell, tpl, 0.0)
-    ptap(cell, tpl, height)
+    rails(cell, tpl, 2)
 
 
 def vdd_track(cell, tpl):
     """The Metal2 VDD track at the middle of a two-row cell; returns its box."""
-    track = tpl["vdd_track"]
-    x1 = cell.width / 2 - track["width"] / 2
-    x2 = cell.width / 2 + track["width"] / 2
-    y1, y2 = track["y"]
-    cell.paint("m2", x1, y1, x2, y2)
-    cell.label(track["pin"], "m2", x1, y1, x2, y2, use="power", direction="inout")
-    return x1, y1, x2, y2
+    box = tpl.vdd_track_box(cell.width)
+    cell.paint("m2", *box)
+    cell.label(tpl.vdd_pin, "m2", *box, use="power", direction="inout")
+    return box
 
 
 def island_box(cell, tpl):
-    margin = tpl["island"]["side_margin"]
-    low, high = tpl["island"]["y"]
-    return margin, low, cell.width - margin, high
+    return tpl.island_box(cell.width)
 
 
 def single_row(cell, tpl):
     """Rails, taps, NWell and the PMOS pSD band of a one-row cell on VDDV and VSS."""
-    height = tpl["site"]["height"]
-    rail(cell, tpl, "VSS", 0.0, "ground")
-    rail(cell, tpl, "VDDV", height, "power")
-    ptap(cell, tpl, 0.0)
-    low, high = tpl["ntap"]["activ_y"]
+    rails(cell, tpl, 1)
+    height = tpl.site_height
+    low, high = tpl.section("ntap")["activ_y"]
     cell.paint("ntap", 0.0, low, cell.width, high)
-    tap_contacts(cell, "ntapc", height)
-    ext = tpl["nwell"]["x_extension"]
-    low, high = tpl["nwell"]["y"]
-    cell.paint("nwell", -ext, low, cell.width + ext, high)
-    ext = tpl["pmos_psd"]["x_extension"]
-    low, high = tpl["pmos_psd"]["y"]
-    cell.hint("PSD", -ext, low, cell.width + ext, high)
+    tap_contacts(cell, tpl, "ntapc", height)
+    nwell = tpl.section("nwell")
+    cell.paint("nwell", -nwell["x_extension"], nwell["y"][0], cell.width + nwell["x_extension"], nwell["y"][1])
+    psd = tpl.section("pmos_psd")
+    cell.hint("PSD", -psd["x_extension"], psd["y"][0], cell.width + psd["x_extension"], psd["y"][1])
 
 
 def main(build):

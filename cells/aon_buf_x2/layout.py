@@ -30,8 +30,8 @@ def bar(cell, x1, x2, y):
 
 def build():
     tpl = magic.load_template()
-    height = tpl["double"]["height"]
-    cell = magic.Cell("aon_buf_x2", SITES * tpl["site"]["width"], height)
+    height = tpl.cell_height(2)
+    cell = magic.Cell("aon_buf_x2", tpl.cell_width(SITES), height)
     magic.double_row(cell, tpl)
     track = magic.vdd_track(cell, tpl)
     track_x = (track[0] + track[2]) / 2
@@ -44,9 +44,9 @@ def build():
     cell.paint("ndiff", NMOS_OUT_X[0], ROWS["R2"] - HALF_DIFF, NMOS_OUT_X[1], top)
 
     # island NWell and its tap, which sits above the VDDV rail under the track
-    nwell_bottom = ROWS["R3"] - HALF_DIFF - tpl["rules"]["nwell_enclose_pdiff"]
+    nwell_bottom = ROWS["R3"] - HALF_DIFF - tpl.section("rules")["nwell_enclose_pdiff"]
     cell.paint("ntap", PMOS_X[0], NTAP_Y - HALF_DIFF, PMOS_X[1], NTAP_Y + HALF_DIFF)
-    nwell_top = NTAP_Y + HALF_DIFF + tpl["rules"]["nwell_enclose_ntap"]
+    nwell_top = NTAP_Y + HALF_DIFF + tpl.section("rules")["nwell_enclose_ntap"]
     cell.paint("nwell", island[0], nwell_bottom, island[2], nwell_top)
     cell.contact_row("ntapc", PMOS_X[0], PMOS_X[1], NTAP_Y)
     bar(cell, PMOS_X[0] + 0.07, PMOS_X[1] - 0.07, NTAP_Y)

@@ -24,8 +24,8 @@ UPPER_PAD_Y = 1.96
 
 def build():
     tpl = magic.load_template()
-    height = tpl["site"]["height"]
-    cell = magic.Cell("iso_and_x1", SITES * tpl["site"]["width"], height)
+    height = tpl.cell_height(1)
+    cell = magic.Cell("iso_and_x1", tpl.cell_width(SITES), height)
     magic.single_row(cell, tpl)
 
     # devices
