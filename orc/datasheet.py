@@ -1,0 +1,258 @@
+"""Write the one-page datasheet of a cell, cells/NAME/datasheet.md, from its views and the sign-off figures."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from orc import compare
+from orc.specify import LibertyError, find_cell, unit
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("signoff") / "cells.toml"
+VALUES = Path("build") / "signoff" / "cells" / "spec" / "values.csv"
+CHARACTERISE = "make lib (orc/characterise.py)"
+LEF = "make lef (orc/lef.py)"
+ROWS = {1: "one row", 2: "two rows"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# sign-off configuration and figures
+
+def configuration(root=ROOT, path=CONFIG):
+    """The sign-off configuration with its included files, lists joined."""
+    merged, todo, seen = {}, [path], set()
+    while todo:
+        current = todo.pop(0)
+        if current in seen:
+            continue
+        seen.add(current)
+        try:
+            data = tomllib.loads((root / current).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{current}: {error}") from None
+        included = data.pop("include", [])
+        todo += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for key, value in data.items():
+            if isinstance(value, list) and isinstance(merged.get(key), list):
+                merged[key] = merged[key] + value
+            else:
+                merged.setdefault(key, value)
+    return merged
+
+
+def bench_rows(config, cell, root=ROOT):
+    """[(spec row, bench name)] of the rows whose bench deck instantiates the cell."""
+    benches = {}
+    for bench in config.get("bench", []):
+        try:
+            text = (root / bench["deck"]).read_text()
+        except OSError as error:
+            raise DatasheetError(f"bench {bench['name']}: {error}") from None
+        benches[bench["name"]] = {word.lower() for line in text.split("\n") if line[:1] in "xX" for word in line.split()[1:]}
+    found = []
+    for row in config.get("spec", []):
+        bench, _, _ = row.get("figure", "").partition(".")
+        if cell.lower() in benches.get(bench, ()):
+            found.append((row, bench))
+    return found
+
+
+def read_values(path):
+    """[{row, where, value, unit, netlist}] of signoff's spec/values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}; run signoff run signoff/cells.toml first") from None
+    needed = {"row", "where", "value", "unit", "netlist"}
+    if not rows or not needed <= set(rows[0]):
+        raise DatasheetError(f"{path}: expected the columns {', '.join(sorted(needed))} and at least one row")
+    for row in rows:
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {row['row']} has the value {row['value']!r}") from None
+    return rows
+
+
+def worst(values, spec, corner):
+    """(value, netlist) of the row at the corner that lies nearest its limit: the largest under a max, the least over a min."""
+    found = [row for row in values if row["row"] == spec["name"] and row["where"].split()[:1] == [corner]]
+    if not found:
+        raise DatasheetError(f"no value of row {spec['name']} at {corner}; run signoff run signoff/cells.toml first")
+    pick = max if "max" in spec else min
+    chosen = pick(found, key=lambda row: row["value"])
+    netlists = sorted({row["netlist"] for row in found})
+    return chosen["value"], " and ".join(netlists)
+
+
+# the page
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def evaluate(function, levels):
+    """A Liberty function of 0/1 levels, in its common operators."""
+    text = function.replace("*", "&").replace("+", "|")
+    text = re.sub(r"!\s*", " not ", text).replace("&", " and ").replace("|", " or ")
+    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or"}
+    if missing := names - set(levels):
+        raise DatasheetError(f"function {function!r} names {', '.join(sorted(missing))}, which no pin gives")
+    return int(bool(eval(text, {"__builtins__": {}}, dict(levels))))
+
+
+def summary(description):
+    name, pins = description["name"], description.get("pin", [])
+    attributes = description.get("attributes", {})
+    supplies = description.get("supplies", {})
+    outputs = [pin for pin in pins if pin["direction"] == "output"]
+    used = {pin.get("power") for pin in pins}
+    primary = [supply for supply, kind in supplies.items() if kind == "primary_power"]
+    lines = []
+    if attributes.get("always_on"):
+        idle = [supply for supply in primary if supply not in used]
+        lines.append(f"{name} is an always-on cell. It runs from {' and '.join(sorted(used))}"
+                     + (f" and keeps working while {' and '.join(idle)} is off." if idle else "."))
+    if attributes.get("is_isolation_cell"):
+        enable = [pin["name"] for pin in pins if pin.get("attributes", {}).get("isolation_cell_enable_pin")]
+        if len(enable) != 1 or len(outputs) != 1:
+            raise DatasheetError(f"{name}: an isolation cell needs one enable pin and one output")
+        inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
+        held = {evaluate(outputs[0]["function"], {pin: int(pin == enable[0]) | other for pin in inputs})
+                for other in (0, 1)}
+        if len(held) != 1:
+            raise DatasheetError(f"{name}: the output does not hold one level while {enable[0]} is high")
+        level = "low" if held.pop() == 0 else "high"
+        lines.append(f"{name} is an isolation cell. While {enable[0]} is high, {outputs[0]['name']} is held {level}, "
+                     f"also with {' and '.join(primary)} off.")
+    return " ".join(lines)
+
+
+def liberty_rows(library, cell, slew, load):
+    """[(figure, value, unit)] read from one corner's Liberty."""
+    rows = []
+    for (related, pin, edge), value in sorted(compare.arc_delays(library, cell, slew, load).items(), key=lambda item: (item[0][0], item[0][2] != "rise")):
+        rows.append((f"delay {related} to {pin}, output {edge}", value, "ns"))
+    for (related, pin), value in sorted(compare.arc_energies(library, cell, slew, load).items()):
+        rows.append((f"switching energy {related} to {pin}, rise plus fall", value, "fJ"))
+    rows.append(("leakage (cell_leakage_power)", compare.leakage(library, cell), "pW"))
+    return rows
+
+
+def capacitances(library, cell):
+    scale = unit(library, "capacitive_load_unit", "f") / 1e-15
+    found = {}
+    for pin in cell.all("pin"):
+        if pin.attrs.get("direction") == "input":
+            if "capacitance" not in pin.attrs:
+                raise DatasheetError(f"{cell.name} pin {pin.name} has no capacitance")
+            found[pin.name] = float(pin.attrs["capacitance"]) * scale
+    return found
+
+
+def render(name, root=ROOT, values_path=None, loaded=None, libs=None, kit_libs=None, lef=None):
+    """The datasheet's text."""
+    loaded = loaded or compare.Loaded()
+    description = compare.cell_description(name, root)
+    config = configuration(root)
+    corners = {corner["name"]: corner for corner in config.get("corner", [])}
+    if not {"tt", "ss"} <= set(corners):
+        raise DatasheetError("the configuration needs the corners tt and ss")
+    order = ["tt", "ss"]
+    libs = libs or {corner: compare.our_liberty(corners[corner], root) for corner in order}
+    lef = lef or root / "lef" / f"{name}.lef"
+    values = read_values(values_path or root / VALUES)
+    peer = description.get("peer")
+
+    try:
+        comparisons = {corner: compare.compare(name, corners[corner], root, loaded, our_lib=libs[corner], our_lef=lef,
+                                               kit_lib=(kit_libs or {}).get(corner)) for corner in order}
+        slew, load = comparisons["tt"]["slew_ns"], comparisons["tt"]["load_pf"]
+        cells = {corner: find_cell(loaded(libs[corner]), name) for corner in order}
+        figures = {corner: liberty_rows(loaded(libs[corner]), cells[corner], slew, load) for corner in order}
+        capacitance = capacitances(loaded(libs["tt"]), cells["tt"])
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if [row[0] for row in figures["tt"]] != [row[0] for row in figures["ss"]]:
+        raise DatasheetError(f"{name}: the arcs of tt and ss differ")
+    width, height = compare.lef_size(lef, name)
+
+    lines = [f"Generated by orc/datasheet.py from cells/{name}/cell.toml, lib/, lef/ and the sign-off run. Edit those, not this page.", ""]
+    lines += [f"# {name}", ""]
+    functions = [f"{pin['name']} = {pin['function']}" for pin in description.get("pin", []) if pin.get("function")]
+    rows_high = description.get("rows")
+    lines += [" ".join(filter(None, [f"Function: {', '.join(functions)}.", summary(description),
+                                     f"The cell is {width:g} by {height:g} um" + (f", {ROWS.get(rows_high, rows_high)} high." if rows_high else "."),
+                                     "It is placed in the rows of sg13g2_stdcell."])), ""]
+
+    lines += ["## Pins", "", "| pin | direction | supply | function | capacitance at tt (fF) |", "| --- | --- | --- | --- | --- |"]
+    for pin in description.get("pin", []):
+        value = number(capacitance[pin["name"]]) if pin["name"] in capacitance else ""
+        lines.append(f"| {pin['name']} | {pin['direction']} | {pin.get('power', '')} | {pin.get('function', '')} | {value} |")
+    lines += [""]
+
+    lines += ["## Supplies", "", "| supply | Liberty pg_type | feeds |", "| --- | --- | --- |"]
+    for supply, kind in description.get("supplies", {}).items():
+        fed = [pin["name"] for pin in description.get("pin", []) if pin.get("power") == supply]
+        feeds = ", ".join(fed) if fed else "ground of every pin" if kind.endswith("ground") else "passes through"
+        lines.append(f"| {supply} | {kind} | {feeds} |")
+    lines += [""]
+
+    conditions = ", and corner ".join(f"{corner} is {corners[corner]['vdd']:g} V and {corners[corner]['temp']:g} C with {corners[corner]['process']} devices"
+                                      for corner in order)
+    lines += ["## Figures", "", f"Corner {conditions}. "
+              f"Delays and energies are read from Liberty at an input slew of {slew:g} ns and a load of {load:g} pF. "
+              "A bench figure is the worst of its runs at that corner.", "",
+              "| figure | tt | ss | unit | limit | made by |", "| --- | --- | --- | --- | --- | --- |"]
+    for (words, typical, unit_name), (_, slow, _) in zip(figures["tt"], figures["ss"]):
+        lines.append(f"| {words} | {number(typical)} | {number(slow)} | {unit_name} |  | {CHARACTERISE} |")
+    for spec, bench in bench_rows(config, name, root):
+        picked = {corner: worst(values, spec, corner) for corner in order}
+        netlists = " and ".join(sorted({netlist for _, netlist in picked.values()}))
+        limit = " and ".join(f"{word} {spec[key]:g}" for key, word in (("max", "at most"), ("min", "at least")) if key in spec)
+        lines.append(f"| {spec.get('about', spec['figure'])} | {number(picked['tt'][0])} | {number(picked['ss'][0])} "
+                     f"| {spec.get('unit', '')} | {limit} | signoff run signoff/cells.toml, bench {bench}, {netlists} netlist |")
+    lines.append(f"| area, at every corner | {number(width * height)} |  | um2 |  | {LEF} |")
+    lines += [""]
+
+    lines += [f"## Against {peer}", "", f"{peer} is the nearest cell of sg13g2_stdcell. Both are read at its grid point nearest 0.1 ns and 0.02 pF.", "",
+              f"| figure | corner | {name} | {peer} | ratio |", "| --- | --- | --- | --- | --- |"]
+    for key, words, unit_name in compare.FIGURES:
+        for corner in order if key != "area_um2" else order[:1]:
+            mine, theirs = comparisons[corner]["figures"][key]
+            ratio = f"{mine / theirs:.2f}" if theirs else "-"
+            lines.append(f"| {words} ({unit_name}) | {corner if key != 'area_um2' else ''} | {number(mine)} | {number(theirs)} | {ratio} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write cells/NAME/datasheet.md.")
+    parser.add_argument("--values", type=Path, help=f"signoff's values.csv (default {VALUES})")
+    parser.add_argument("cells", nargs="+")
+    options = parser.parse_args(argv)
+    try:
+        loaded = compare.Loaded()
+        pages = {name: render(name, values_path=options.values, loaded=loaded) for name in options.cells}
+    except (DatasheetError, compare.CompareError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for name, text in pages.items():
+        path = ROOT / "cells" / name / "datasheet.md"
+        spare = path.with_name(path.name + ".new")
+        spare.write_text(text)
+        os.replace(spare, path)
+        print(f"datasheet: wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
