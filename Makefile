@@ -1,13 +1,16 @@
 PYTHON ?= python3
 CELLS := aon_buf_x2 iso_and_x1
-CORNERS := tt ss
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PDK := ihp-sg13g2
-export OMP_NUM_THREADS = 1
+export OMP_NUM_THREADS := 1
 
-LIBS := build/lib/orc_typ_1p20V_25C.lib build/lib/orc_slow_1p08V_125C.lib
+LIB_tt := orc_typ_1p20V_25C
+LIB_ss := orc_slow_1p08V_125C
+LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
+CHAR_INPUTS := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/cell.toml) \
+	orc/characterise.py orc/liberty.py orc/spice.py signoff/cells.limits.toml
 
-.PHONY: all setup layout extract lef lib models views test unit signoff pending clean
+.PHONY: all setup layout extract lef lib models views compare datasheets unit signoff test clean
 .DELETE_ON_ERROR:
 
 all: setup layout extract lef lib models
@@ -21,7 +24,7 @@ build/.setup:
 
 # layout
 layout: $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: cells/%/layout.py orc/magic.py tech/template.toml
+build/gds/%.gds: cells/%/layout.py orc/magic.py orc/template.py tech/template.toml
 	$(PYTHON) cells/$*/layout.py --out $@
 
 # extraction
@@ -36,31 +39,36 @@ build/lef/%.lef: build/gds/%.gds cells/%/cell.toml orc/lef.py tech/template.toml
 
 # characterisation
 lib: $(LIBS)
-build/lib/orc_typ_1p20V_25C.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) orc/characterise.py orc/liberty.py
+build/lib/$(LIB_tt).lib: $(CHAR_INPUTS)
 	$(PYTHON) -m orc.characterise --corner tt --jobs $(JOBS) --out $@ $(CELLS)
-build/lib/orc_slow_1p08V_125C.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) orc/characterise.py orc/liberty.py
+build/lib/$(LIB_ss).lib: $(CHAR_INPUTS)
 	$(PYTHON) -m orc.characterise --corner ss --jobs $(JOBS) --out $@ $(CELLS)
 
 # verilog specify blocks from the committed Liberty
 models:
-	$(PYTHON) -m orc.specify --lib lib/orc_typ_1p20V_25C.lib $(CELLS:%=cells/%/%.v)
+	$(PYTHON) -m orc.specify --lib lib/$(LIB_tt).lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 
 # copy the built views over the committed ones
 views: lib lef
 	mkdir -p lib lef
-	cp build/lib/*.lib lib/
-	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+compare:
+	$(PYTHON) -m orc.compare --corner tt $(CELLS)
+	$(PYTHON) -m orc.compare --corner ss $(CELLS)
+
+# needs the figures of a finished signoff run
+datasheets:
+	$(PYTHON) -m orc.datasheet $(CELLS)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff:
 	signoff run signoff/cells.toml
 
-pending:
-	@echo "signoff/pending:"; cat signoff/pending
-
-test: all unit signoff pending
+test: all unit signoff
 
 clean:
 	rm -rf build

@@ -24,7 +24,8 @@ module aon_buf_x2 (
 
     specify
         // begin delays from Liberty, written by orc/specify.py
-        (A => X) = (0.0, 0.0);
+        // from orc_typ_1p20V_25C, at the grid point nearest 0.1 ns and 0.02 pF
+        (A => X) = (0.0806, 0.0837);  // 0.0966 ns, 0.001 pF
         // end delays from Liberty
     endspecify
 

@@ -26,8 +26,9 @@ module iso_and_x1 (
 
     specify
         // begin delays from Liberty, written by orc/specify.py
-        (A => Y) = (0.0, 0.0);
-        (ISO => Y) = (0.0, 0.0);
+        // from orc_typ_1p20V_25C, at the grid point nearest 0.1 ns and 0.02 pF
+        (A => Y) = (0.2187, 0.1290);  // 0.0966 ns, 0.0234 pF
+        (ISO => Y) = (0.1918, 0.1046);  // 0.0966 ns, 0.0234 pF
         // end delays from Liberty
     endspecify
 

@@ -1,0 +1,23 @@
+# Kit AND gate described as our cells are, to compare the characteriser with the kit's Liberty
+name = "sg13g2_and2_1"
+rows = 1
+
+[supplies]
+VDD = "primary_power"
+VSS = "primary_ground"
+
+[[pin]]
+name = "A"
+direction = "input"
+power = "VDD"
+
+[[pin]]
+name = "B"
+direction = "input"
+power = "VDD"
+
+[[pin]]
+name = "X"
+direction = "output"
+power = "VDD"
+function = "A & B"
