@@ -51,20 +51,20 @@ def tables(cell, pin, related, group="timing"):
 # measures
 
 def test_measures_are_read_from_a_good_log():
-    text = (CASES / "char_logs" / "good.log").read_text()
+    text = (CASES / "char_logs" / "good.out").read_text()
     values = spice.parse_measures(text, ["d0r", "d0f", "q0r"])
     assert values["d0r"] == pytest.approx(1.932315e-10)
     assert values["q0r"] == pytest.approx(-1.27113e-13)
 
 
 def test_a_failed_measure_is_an_error():
-    text = (CASES / "char_logs" / "failed.log").read_text()
+    text = (CASES / "char_logs" / "failed.out").read_text()
     with pytest.raises(SpiceError, match=r"1 failed \(d0f\)"):
         spice.parse_measures(text, ["d0r", "d0f", "q0r"])
 
 
 def test_garbage_in_a_measure_is_an_error():
-    text = (CASES / "char_logs" / "garbage.log").read_text()
+    text = (CASES / "char_logs" / "garbage.out").read_text()
     with pytest.raises(SpiceError, match=r"2 unreadable \(d0f, d0r\)"):
         spice.parse_measures(text, ["d0r", "d0f", "q0r"])
 
