@@ -55,8 +55,7 @@ views: lib lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 compare:
-	$(PYTHON) -m orc.compare --corner tt $(CELLS)
-	$(PYTHON) -m orc.compare --corner ss $(CELLS)
+	$(PYTHON) -m orc.compare --out doc/kit_comparison.md $(CELLS)
 
 # needs the figures of a finished signoff run
 datasheets:
