@@ -12,6 +12,7 @@ CHAR_INPUTS := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(C
 
 .PHONY: all setup layout extract lef lib models views compare datasheets unit signoff test clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: setup layout extract lef lib models
 
@@ -29,7 +30,7 @@ build/gds/%.gds: cells/%/layout.py orc/magic.py orc/template.py tech/template.to
 
 # extraction
 extract: $(CELLS:%=build/extracted/%.spice)
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/cells.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/cells.toml
 	signoff extract signoff/cells.toml $*
 
 # abstract
