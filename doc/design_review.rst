@@ -32,8 +32,8 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
    * - DR-4
      - With the island 2.04 um from the side edges, a neighbouring o21ai_1, nor2b_1, dlhq_1 or slgcp_1, whose NWell reaches up to 0.30 um past its side, comes within 1.74 um of the island, under the 1.8 um of NW.b1. The NWell of dlhq_1 also starts 1.595 um above its VSS line, so the island needs a vertical limit as well.
      - major
-     - The island stays inside x = 2.10 to W - 2.10 and y = 0.21 to 7.35 um. The template program scans sg13g2_stdcell.gds and fails on a kit cell that reaches further.
-     - Issue 2, by the template scan's tests and by signoff abutment with o21ai_1, nor2b_1 and dlhq_1 named in library.abuts.
+     - The island stays inside x = 2.10 to W - 2.10 and y = 0.21 to 7.35 um (narrowed by P-1). The template program scans sg13g2_stdcell.gds and fails on a kit cell that reaches further.
+     - tests/test_template_scan.py, and signoff abutment with o21ai_1, nor2b_1 and dlhq_1 named in library.abuts, which passes for aon_buf_x2 and iso_and_x1.
    * - DR-5
      - In sleep RESET_B sits near 0 V, so only RETN keeps the slave's clear enable off. An NMOS strike of the reference paper's 34.22 fC on that node overcomes its pull-up long enough to drag Q past the trip point of QB2, and nothing restores Q afterwards.
      - major
@@ -89,3 +89,8 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - major
      - Rule for rdffr_x1 and its study variants: a second transmission gate driven directly by RETN sits in series with the pass gate, and both enable nodes count in qcrit.worst_margin_fc.
      - Issue 4 for the circuit. The margin over both enable nodes comes with the Qcrit study, on signoff/pending.
+   * - P-1
+     - The island's vertical limit of y = 0.21 to 7.35 um keeps NW.b1 from a flipped kit row, but the ptap Activ under each VSS rail reaches y = 0.15 um across the whole width, so an island drawn to the limit sits 0.06 um from it, under the 0.24 um of NW.f. The template scan found it on its first run.
+     - major
+     - tech/template.toml narrows the island to y = 0.39 to 7.17 um, and the scan checks NW.f against the ptap as well as NW.b1 against the kit's reach.
+     - tests/test_template_scan.py (the kit scan passes, and a template with the island 5 nm nearer either ptap fails), and signoff drc of aon_buf_x2.
