@@ -8,12 +8,12 @@ A 10-bit SAR control block, built from the kit's cells and ours, will be placed 
 
 ## Cells
 
-Release 1 has four cells. aon_buf_x2 and iso_and_x1 are being built now, and rdffr_x1 and sw_hdr_x8 follow.
+Release 1 has four cells. aon_buf_x2 and iso_and_x1 are drawn, characterised and pass every check of `signoff run signoff/cells.toml` that concerns them. rdffr_x1 and sw_hdr_x8 follow, and the run stays SIGNOFF OPEN until they and the routed block exist.
 
 | cell | rows | supplies | function | state |
 | --- | --- | --- | --- | --- |
-| aon_buf_x2 | 2 | VDD, VSS | X = A, keeps driving while VDDV is off | in progress |
-| iso_and_x1 | 1 | VDDV, VSS | Y = A & !ISO, held low while ISO is high, also with VDDV off | in progress |
+| aon_buf_x2 | 2 | VDD, VSS | X = A, keeps driving while VDDV is off | built |
+| iso_and_x1 | 1 | VDDV, VSS | Y = A & !ISO, held low while ISO is high, also with VDDV off | built |
 | rdffr_x1 | 2 | VDDV, VDD | rising-edge DFF, RESET_B low clears, RETN low retains | not started |
 | sw_hdr_x8 | 2 | VDD to VDDV | PMOS header, off while SLEEP is high | not started |
 
@@ -32,17 +32,17 @@ Two commands are needed, both run from the repository root.
 | command | what it does |
 | --- | --- |
 | `make` | sets up pytest, draws the layouts, extracts them, writes LEF, characterises Liberty at tt and ss and fills the Verilog specify blocks |
-| `make test` | everything `make` does, then the unit tests, `signoff run signoff/cells.toml` and a listing of signoff/pending |
+| `make test` | everything `make` does, then the unit tests and `signoff run signoff/cells.toml` |
 
 Layouts, extracted netlists and freshly built views go to build/ only. The Liberty and LEF files in lib/ and lef/ are committed, and signoff checks that they match the ones just built. After a change that moves them, `make views` copies the built files over the committed ones.
 
-`make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read the pending list it prints at the end.
+`make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read signoff/pending beside its result. `make compare` writes doc/kit_comparison.md from the committed views, and `make datasheets` writes cells/NAME/datasheet.md from them and from the figures of the last signoff run.
 
 ## CI
 
 .ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
 
-On 2 cores (taskset -c 0,1) a whole CI run takes [2-core CI time], measured in [the run that gave it].
+On 2 cores a whole CI run took 62 s: install 4 s, `make` 16 s (11 s of it characterisation at both corners) and `make test` 42 s. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit e73befe, with the step times it printed.
 
 ## Repository
 
