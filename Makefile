@@ -8,7 +8,7 @@ LIB_tt := orc_typ_1p20V_25C
 LIB_ss := orc_slow_1p08V_125C
 LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
 CHAR_INPUTS := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/cell.toml) \
-	orc/characterise.py orc/liberty.py orc/spice.py signoff/cells.limits.toml
+	orc/characterise.py orc/liberty.py orc/spice.py orc/cells.py orc/files.py orc/limits.py signoff/cells.limits.toml
 
 .PHONY: all setup layout extract lef lib models views compare datasheets unit signoff test clean
 .DELETE_ON_ERROR:
@@ -25,7 +25,7 @@ build/.setup:
 
 # layout
 layout: $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: cells/%/layout.py orc/magic.py orc/template.py tech/template.toml
+build/gds/%.gds: cells/%/layout.py orc/magic.py orc/template.py orc/files.py tech/template.toml
 	$(PYTHON) cells/$*/layout.py --out $@
 
 # extraction
@@ -35,7 +35,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/cells.toml
 
 # abstract
 lef: $(CELLS:%=build/lef/%.lef)
-build/lef/%.lef: build/gds/%.gds cells/%/cell.toml orc/lef.py tech/template.toml
+build/lef/%.lef: build/gds/%.gds cells/%/cell.toml orc/lef.py orc/cells.py orc/files.py tech/template.toml
 	$(PYTHON) -m orc.lef --gds build/gds/$*.gds --cell cells/$*/cell.toml --out $@
 
 # characterisation

@@ -7,11 +7,10 @@ import os
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from orc import liberty
+from orc import cells, liberty
 from orc.liberty import LOADS, SLEWS, SLEW_HIGH_PCT, SLEW_LOW_PCT
 from orc.spice import (Run, SpiceError, deck_header, load_corner, number, read_subckt,
                        run_all)
@@ -78,16 +77,11 @@ def drive_of(name):
 
 
 def load_cell(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: cell description missing")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    name = data.get("name")
-    supplies = data.get("supplies", {})
-    pins = data.get("pin", [])
-    if not name or not supplies or not pins:
-        raise CharacteriseError(f"{path}: needs name, [supplies] and [[pin]]")
+    try:
+        data = cells.load(Path(path))
+    except cells.CellError as error:
+        raise CharacteriseError(str(error)) from None
+    name, supplies, pins = data["name"], data["supplies"], data["pin"]
     for pin in pins:
         if pin.get("direction") not in ("input", "output"):
             raise CharacteriseError(f"{path}: pin {pin.get('name')} has direction "
@@ -613,8 +607,7 @@ def main(argv=None):
         corner = load_corner(args.limits, args.corner)
         count, seconds = characterise(args.cells, corner, args.jobs, out, args.cell_toml,
                                       args.netlist, args.lef, args.work)
-    except (CharacteriseError, SpiceError, KeyError, ValueError, OSError,
-            tomllib.TOMLDecodeError) as error:
+    except (CharacteriseError, SpiceError, KeyError, ValueError, OSError) as error:
         if out.exists():
             out.unlink()
         print(f"characterise: error: {error}", file=sys.stderr)

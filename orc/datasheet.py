@@ -2,13 +2,11 @@
 
 import argparse
 import csv
-import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from orc import compare
+from orc import cells, compare, files, limits
 from orc.specify import LibertyError, find_cell, unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,9 +32,9 @@ def configuration(root=ROOT, path=CONFIG):
             continue
         seen.add(current)
         try:
-            data = tomllib.loads((root / current).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{current}: {error}") from None
+            data = files.read_toml(root / current, "sign-off configuration")
+        except files.FileError as error:
+            raise DatasheetError(str(error)) from None
         included = data.pop("include", [])
         todo += [Path(name) for name in ([included] if isinstance(included, str) else included)]
         for key, value in data.items():
@@ -161,9 +159,12 @@ def capacitances(library, cell):
 def render(name, root=ROOT, values_path=None, loaded=None, libs=None, kit_libs=None, lef=None):
     """The datasheet's text."""
     loaded = loaded or compare.Loaded()
-    description = compare.cell_description(name, root)
-    config = configuration(root)
-    corners = {corner["name"]: corner for corner in config.get("corner", [])}
+    try:
+        description = cells.load(name, root)
+        config = configuration(root)
+        corners = limits.by_name(config.get("corner"), CONFIG)
+    except (cells.CellError, limits.LimitsError) as error:
+        raise DatasheetError(str(error)) from None
     if not {"tt", "ss"} <= set(corners):
         raise DatasheetError("the configuration needs the corners tt and ss")
     order = ["tt", "ss"]
@@ -176,9 +177,9 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, kit_libs=N
         comparisons = {corner: compare.compare(name, corners[corner], root, loaded, our_lib=libs[corner], our_lef=lef,
                                                kit_lib=(kit_libs or {}).get(corner)) for corner in order}
         slew, load = comparisons["tt"]["slew_ns"], comparisons["tt"]["load_pf"]
-        cells = {corner: find_cell(loaded(libs[corner]), name) for corner in order}
-        figures = {corner: liberty_rows(loaded(libs[corner]), cells[corner], slew, load) for corner in order}
-        capacitance = capacitances(loaded(libs["tt"]), cells["tt"])
+        found = {corner: find_cell(loaded(libs[corner]), name) for corner in order}
+        figures = {corner: liberty_rows(loaded(libs[corner]), found[corner], slew, load) for corner in order}
+        capacitance = capacitances(loaded(libs["tt"]), found["tt"])
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
     if [row[0] for row in figures["tt"]] != [row[0] for row in figures["ss"]]:
@@ -247,9 +248,7 @@ def main(argv=None):
         return 1
     for name, text in pages.items():
         path = ROOT / "cells" / name / "datasheet.md"
-        spare = path.with_name(path.name + ".new")
-        spare.write_text(text)
-        os.replace(spare, path)
+        files.write(path, text)
         print(f"datasheet: wrote {path.relative_to(ROOT)}")
     return 0
 

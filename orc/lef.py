@@ -2,9 +2,9 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from orc import cells, files
 from orc import template as tpl
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
@@ -22,63 +22,22 @@ class LefError(Exception):
 # cell description
 
 def read_cell(path):
-    path = Path(path)
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LefError(f"{path}: cell description not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LefError(f"{path}: not valid TOML ({error})") from None
-
-    name = data.get("name")
-    if not isinstance(name, str) or not name:
-        raise LefError(f"{path}: missing name")
-    rows = data.get("rows")
-    if rows not in (1, 2):
-        raise LefError(f"{path}: rows must be 1 or 2, not {rows!r}")
-
-    supplies = data.get("supplies")
-    if not isinstance(supplies, dict) or not supplies:
-        raise LefError(f"{path}: missing [supplies]")
-    uses = {}
-    for supply, kind in supplies.items():
-        if isinstance(kind, str) and kind.endswith("_power"):
-            uses[supply] = "POWER"
-        elif isinstance(kind, str) and kind.endswith("_ground"):
-            uses[supply] = "GROUND"
-        else:
-            raise LefError(f"{path}: supply {supply} has no power or ground type ({kind!r})")
-
-    pins = []
-    for entry in data.get("pin", []):
-        pin = entry.get("name") if isinstance(entry, dict) else None
-        direction = entry.get("direction") if isinstance(entry, dict) else None
-        if not isinstance(pin, str) or not pin:
-            raise LefError(f"{path}: a [[pin]] has no name")
-        if direction not in DIRECTIONS:
-            raise LefError(f"{path}: pin {pin} has direction {direction!r}")
-        if pin in uses or pin in (p for p, _ in pins):
-            raise LefError(f"{path}: pin {pin} is listed twice")
-        pins.append((pin, DIRECTIONS[direction]))
-    if not pins:
-        raise LefError(f"{path}: no [[pin]]")
-    return {"name": name, "rows": rows, "supplies": uses, "pins": pins}
+        data = cells.load(Path(path))
+    except cells.CellError as error:
+        raise LefError(str(error)) from None
+    uses = {supply: "POWER" if kind.endswith("_power") else "GROUND" for supply, kind in data["supplies"].items()}
+    pins = [(pin["name"], DIRECTIONS[pin["direction"]]) for pin in data["pin"]]
+    return {"name": data["name"], "rows": data["rows"], "supplies": uses, "pins": pins}
 
 
 # layout
 
 def read_gds(path, cell_name):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: GDS file not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: unreadable GDS ({error})") from None
+        layout = files.read_gds(path)
+    except files.FileError as error:
+        raise LefError(str(error)) from None
     if not layout.has_cell(cell_name):
         raise LefError(f"{path}: no cell {cell_name}")
     return layout, layout.cell(cell_name)
@@ -284,9 +243,7 @@ def main(argv=None):
     except (LefError, tpl.TemplateError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    files.write(args.out, text)
     return 0
 
 

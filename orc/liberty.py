@@ -1,10 +1,10 @@
 """Liberty text for characterised cells, in the kit's units and thresholds."""
 
 import math
-import os
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from orc import files
 
 # kit's index grids, slew in ns (20 to 80 %) and load in pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -270,13 +270,7 @@ def render(library):
 
 
 def write(library, path):
-    """Writes the library through a temporary file, so a failure leaves no partial Liberty."""
-    path = Path(path)
-    text = render(library)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    scratch = path.with_name(path.name + ".part")
-    scratch.write_text(text)
-    os.replace(scratch, path)
+    files.write(path, render(library))
 
 
 # reading

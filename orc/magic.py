@@ -1,12 +1,11 @@
 """Magic Tcl writer for the library's layouts."""
 
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
 
-from orc import template
+from orc import files, template
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -33,10 +32,11 @@ class MagicError(RuntimeError):
 
 
 def magicrc():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MagicError("PDK_ROOT is not set")
-    path = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    try:
+        kit = files.kit()
+    except files.FileError as error:
+        raise MagicError(str(error)) from None
+    path = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not path.is_file():
         raise MagicError(f"no Magic set-up for ihp-sg13g2 under PDK_ROOT: {path}")
     return path

@@ -1,10 +1,11 @@
 """Fill the specify delays of our Verilog models from a Liberty file, and read Liberty for the other tools."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
+
+from orc import files
 
 # Each delay is a grid entry of its table, at the input slew and load nearest 0.1 ns and 0.02 pF.
 TARGET_SLEW_NS = 0.1
@@ -363,9 +364,7 @@ def main(argv=None):
     # Nothing is written until every model is filled, so a failure leaves every file as it was.
     for model, old, new in results:
         if new != old:
-            spare = model.with_name(model.name + ".new")
-            spare.write_text(new)
-            os.replace(spare, model)
+            files.write(model, new)
             print(f"specify: wrote {model}")
     return 0
 

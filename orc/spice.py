@@ -4,12 +4,13 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from orc import files, limits
+
+KIT = files.KIT
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI_DIR = "libs.tech/ngspice/osdi"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -36,19 +37,21 @@ class Corner:
 
 
 def load_corner(limits_path, name):
-    with open(limits_path, "rb") as handle:
-        data = tomllib.load(handle)
-    for row in data.get("corner", []):
-        if row.get("name") == name:
-            return Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
-    raise SpiceError(f"{limits_path}: no [[corner]] named {name!r}")
+    try:
+        rows = limits.corners(limits_path)
+    except limits.LimitsError as error:
+        raise SpiceError(str(error)) from None
+    if name not in rows:
+        raise SpiceError(f"{limits_path}: no [[corner]] named {name!r}")
+    row = rows[name]
+    return Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    kit = Path(root) / KIT
+    try:
+        kit = files.kit()
+    except files.FileError as error:
+        raise SpiceError(str(error)) from None
     if not (kit / MODEL_LIB).is_file():
         raise SpiceError(f"no ngspice models under $PDK_ROOT/{KIT}/{MODEL_LIB}")
     return kit

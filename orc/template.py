@@ -1,7 +1,8 @@
 """Loader for the row template, tech/template.toml."""
 
-import tomllib
 from pathlib import Path
+
+from orc import files
 
 DEFAULT_PATH = Path(__file__).resolve().parent.parent / "tech" / "template.toml"
 
@@ -193,10 +194,7 @@ class Template:
 def load(path=None):
     path = Path(path) if path is not None else DEFAULT_PATH
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: template file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+        data = files.read_toml(path, "template file")
+    except files.FileError as error:
+        raise TemplateError(str(error)) from None
     return Template(data, path)

@@ -1,14 +1,14 @@
 """Scan of the kit's cells against the row template's well limits."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
+from orc import files
 from orc import template as tpl
 from orc.template import nm
 
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+# below $PDK_ROOT
+KIT_GDS = f"{files.KIT}/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 # measures, named as in [kit_reach]
 MEASURES = (
@@ -25,24 +25,18 @@ class ScanError(Exception):
 
 
 def default_gds():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ScanError("PDK_ROOT is not set and no --gds was given")
-    return Path(root) / KIT_GDS
+    try:
+        kit = files.kit()
+    except files.FileError as error:
+        raise ScanError(f"{error} and no --gds was given") from None
+    return kit.parent / KIT_GDS
 
 
 def read_layout(path):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise ScanError(f"{path}: GDS file not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ScanError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+        return files.read_gds(path)
+    except files.FileError as error:
+        raise ScanError(str(error)) from None
 
 
 def measure_cell(layout, cell, layers, band):
