@@ -84,33 +84,31 @@ class Cell:
 
     def contacts(self, kind, x, y1, y2, metal=True):
         """A column of diffusion contacts centred at x, filling y1..y2 of the diffusion."""
-        span = y2 - y1 - 2 * CONT_ACTIV_ENCLOSURE
-        count = int((span - CONT) / CONT_PITCH + 1e-6) + 1
-        if count < 1:
-            raise MagicError(f"{self.name}: no room for a contact at x {x} between y {y1} and {y2}")
-        first = (y1 + y2) / 2 - ((count - 1) * CONT_PITCH + CONT) / 2
-        for index in range(count):
-            bottom = first + index * CONT_PITCH
-            self.paint(kind, x - CONT / 2, bottom, x + CONT / 2, bottom + CONT)
-        if metal:
-            self.paint("m1", x - CONT / 2, first - M1_CONT_EXTENSION,
-                       x + CONT / 2, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION)
-        return first - M1_CONT_EXTENSION, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION
+        return self._contact_line(kind, y1, y2, x, vertical=True, metal=metal)
 
     def contact_row(self, kind, x1, x2, y, metal=True):
         """A row of diffusion contacts centred at y, filling x1..x2 of the diffusion."""
-        span = x2 - x1 - 2 * CONT_ACTIV_ENCLOSURE
+        return self._contact_line(kind, x1, x2, y, vertical=False, metal=metal)
+
+    def _contact_line(self, kind, low, high, centre, vertical, metal):
+        span = high - low - 2 * CONT_ACTIV_ENCLOSURE
+        if span < CONT - 1e-6:
+            raise MagicError(f"{self.name}: no room for a {kind} contact between {low} and {high}")
         count = int((span - CONT) / CONT_PITCH + 1e-6) + 1
-        if count < 1:
-            raise MagicError(f"{self.name}: no room for a contact at y {y} between x {x1} and {x2}")
-        first = (x1 + x2) / 2 - ((count - 1) * CONT_PITCH + CONT) / 2
+        first = (low + high) / 2 - ((count - 1) * CONT_PITCH + CONT) / 2
+        last = first + (count - 1) * CONT_PITCH + CONT
+
+        def box(layer, a, b):
+            if vertical:
+                self.paint(layer, centre - CONT / 2, a, centre + CONT / 2, b)
+            else:
+                self.paint(layer, a, centre - CONT / 2, b, centre + CONT / 2)
+
         for index in range(count):
-            left = first + index * CONT_PITCH
-            self.paint(kind, left, y - CONT / 2, left + CONT, y + CONT / 2)
+            box(kind, first + index * CONT_PITCH, first + index * CONT_PITCH + CONT)
         if metal:
-            self.paint("m1", first - M1_CONT_EXTENSION, y - CONT / 2,
-                       first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION, y + CONT / 2)
-        return first - M1_CONT_EXTENSION, first + (count - 1) * CONT_PITCH + CONT + M1_CONT_EXTENSION
+            box("m1", first - M1_CONT_EXTENSION, last + M1_CONT_EXTENSION)
+        return first - M1_CONT_EXTENSION, last + M1_CONT_EXTENSION
 
     def poly_contact(self, x, y, pad_x=0.0, pad_y=0.0):
         """A poly contact centred at (x, y), with its poly landing and a Metal1 pad."""
