@@ -42,7 +42,7 @@ Layouts, extracted netlists and freshly built views go to build/ only. The Liber
 
 .ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
 
-On 2 cores a whole CI run took 62 s: install 4 s, `make` 16 s (11 s of it characterisation at both corners) and `make test` 42 s. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit e73befe, with the step times it printed.
+On 2 cores a whole CI run took 66 s: install 5 s, `make` 16 s (12 s of it characterisation at both corners) and `make test` 45 s. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5efe5e7, with the step times it printed.
 
 ## Repository
 
