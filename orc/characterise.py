@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from orc import cells, liberty
+from orc import cells, lef, liberty
 from orc.liberty import LOADS, SLEWS, SLEW_HIGH_PCT, SLEW_LOW_PCT
 from orc.spice import (Run, SpiceError, deck_header, load_corner, number, read_subckt,
                        run_all)
@@ -93,17 +93,11 @@ def load_cell(path):
 
 
 def read_area(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: LEF missing")
-    macro = None
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.replace(";", " ").split()
-        if len(words) >= 2 and words[0] == "MACRO":
-            macro = words[1]
-        elif macro == name and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]) * float(words[3])
-    raise CharacteriseError(f"{path}: no SIZE for MACRO {name}")
+    try:
+        width, height = lef.macro_size(path, name)
+    except lef.LefError as error:
+        raise CharacteriseError(str(error)) from None
+    return width * height
 
 
 # Liberty functions

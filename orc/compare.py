@@ -1,11 +1,10 @@
 """Compare our cells with their nearest kit cells: area, delay, leakage and switching energy."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from orc import cells, files, limits
+from orc import cells, files, lef, limits
 from orc.specify import LibertyError, find_cell, nearest_point, read_liberty, table, unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,16 +66,9 @@ def cell_description(name, root=ROOT):
 def lef_size(path, macro):
     """(width, height) in um of a macro's SIZE."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CompareError(f"{path}: {error.strerror}") from None
-    block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
-    if not block:
-        raise CompareError(f"{path}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1], re.M)
-    if not size:
-        raise CompareError(f"{path}: MACRO {macro} has no SIZE")
-    return float(size[1]), float(size[2])
+        return lef.macro_size(path, macro)
+    except lef.LefError as error:
+        raise CompareError(str(error)) from None
 
 
 def lef_area(path, macro):

@@ -1,6 +1,7 @@
 """LEF abstract of a cell from its GDS and its cell description."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,21 @@ RESERVED = ("Via2", "Metal3")
 
 class LefError(Exception):
     pass
+
+
+def macro_size(path, macro):
+    """(width, height) in um of a macro's SIZE in a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LefError(f"{path}: {error.strerror}") from None
+    block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
+    if not block:
+        raise LefError(f"{path}: no MACRO {macro}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1], re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {macro} has no SIZE")
+    return float(size[1]), float(size[2])
 
 
 # cell description
