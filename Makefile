@@ -46,8 +46,11 @@ build/lib/$(LIB_ss).lib: $(CHAR_INPUTS)
 	$(PYTHON) -m orc.characterise --corner ss --jobs $(JOBS) --out $@ $(CELLS)
 
 # verilog specify blocks from the committed Liberty
-models:
-	$(PYTHON) -m orc.specify --lib lib/$(LIB_tt).lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+models: $(MODELS)
+$(MODELS): lib/$(LIB_tt).lib orc/specify.py
+	$(PYTHON) -m orc.specify --lib lib/$(LIB_tt).lib $@
+	touch $@
 
 # copy the built views over the committed ones
 views: lib lef
