@@ -14,7 +14,7 @@ SCHEMA = {
     "ntap": {"activ_y": "pair"},
     "nwell": {"y": "pair", "x_extension": "num"},
     "pmos_psd": {"y": "pair", "x_extension": "num"},
-    "double": {"height": "num", "rails": "rails"},
+    "double": {"height": "num", "rails": "rails", "site": "str", "site_symmetry": "str"},
     "island": {"side_margin": "num", "y": "pair"},
     "vdd_track": {"layer": "str", "pin": "str", "y": "pair", "width": "num", "via2_cuts": "int"},
     "stripe": {"layer": "str", "width": "num"},
@@ -109,6 +109,10 @@ class Template:
         rail_ys = [nm(y) for _, y in self.data["double"]["rails"]]
         if rail_ys != sorted(rail_ys) or rail_ys[0] != 0 or rail_ys[-1] != nm(self.data["double"]["height"]):
             self._fail("double.rails must run upwards from 0 to double.height")
+        if self.data["double"]["site"] == self.site_name:
+            self._fail("double.site must differ from site.name")
+        if not set(self.data["double"]["site_symmetry"].split()) <= {"X", "Y", "R90"}:
+            self._fail(f"bad value for double.site_symmetry: {self.data['double']['site_symmetry']!r}")
         for name in (self.data["rails"]["layer"], self.data["vdd_track"]["layer"],
                      self.data["stripe"]["layer"], self.data["reserved"]["lowest_layer"]):
             if name not in layers:
@@ -126,6 +130,17 @@ class Template:
     @property
     def site_height(self):
         return self.data["site"]["height"]
+
+    def site_of(self, rows):
+        """Name of the site a cell of 1 or 2 rows names in its LEF."""
+        self.cell_height(rows)
+        return self.site_name if rows == 1 else self.data["double"]["site"]
+
+    @property
+    def double_site(self):
+        """(name, width, height, symmetry) of the double-height site."""
+        double = self.data["double"]
+        return double["site"], self.site_width, snap(double["height"]), double["site_symmetry"]
 
     def cell_width(self, sites):
         if not isinstance(sites, int) or sites < 1:

@@ -8,10 +8,12 @@ import klayout.db as db
 import pytest
 
 from orc import lef
+from orc import template as tpl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LAYERS = {"Metal1": (8, 0), "Metal1_pin": (8, 2), "Metal1_text": (8, 25), "Via1": (19, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+          "Metal1": (8, 0), "Metal1_pin": (8, 2), "Metal1_text": (8, 25), "Via1": (19, 0),
           "Metal2": (10, 0), "Metal2_pin": (10, 2), "Metal2_text": (10, 25), "Metal3": (30, 0),
           "prBoundary": (189, 4)}
 
@@ -59,6 +61,14 @@ def demo_shapes():
             ("Via1", (2.30, 4.65, 2.49, 4.84)),
             ("Metal2", (2.08, 2.40, 2.72, 5.16)),
             ("Metal2", (0.30, 6.00, 1.00, 6.30)),
+            # A: poly contact and a gate 0.40 wide, 0.13 long
+            ("Cont", (0.62, 1.12, 0.78, 1.28)),
+            ("GatPoly", (0.57, 1.07, 0.83, 1.33)),
+            ("GatPoly", (0.635, 0.22, 0.765, 1.10)),
+            ("Activ", (0.30, 0.40, 1.10, 0.80)),
+            # X: a drain 0.35 by 0.30
+            ("Cont", (3.02, 1.12, 3.18, 1.28)),
+            ("Activ", (2.90, 1.05, 3.25, 1.35)),
         ],
         "labels": [
             ("VSS", "Metal1", (0, -0.22, width, 0.22), True),
@@ -145,6 +155,7 @@ def test_kit_cell_matches_kit_lef(cell):
     kit_size, kit_pins, kit_obstructions = parse_macro(kit_lef().read_text(), cell)
 
     assert size == kit_size
+    assert "\n  SITE CoreSite ;\n" in ours
     assert sorted(pins) == sorted(kit_pins)
     for pin, kit in kit_pins.items():
         for layer, rects in kit["layers"].items():
@@ -171,6 +182,7 @@ def test_double_height_cell(tmp_path):
     text = build_demo(tmp_path)
     size, pins, obstructions = parse_macro(text, "lef_demo")
     assert size == (4.8, 7.56)
+    assert "\n  SITE CoreSite_2h ;\n" in text
     assert list(pins) == ["A", "X", "VDD", "VDDV", "VSS"]
     assert pins["VSS"]["layers"] == {"Metal1": [(0.0, -0.22, 4.8, 0.22), (0.0, 7.34, 4.8, 7.78)]}
     assert "SHAPE ABUTMENT" in pins["VSS"]["block"] and "USE GROUND" in pins["VSS"]["block"]
@@ -200,16 +212,22 @@ def test_command_line_as_the_makefile_calls_it(tmp_path):
 def test_openroad_reads_the_abstract(tmp_path):
     lef_path = tmp_path / "lef_demo.lef"
     lef_path.write_text(build_demo(tmp_path))
+    sites_path = tmp_path / "sites.lef"
+    sites_path.write_text(lef.format_sites(tpl.load()))
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
     script = tmp_path / "read.tcl"
     script.write_text(
-        f"read_lef {pdk / 'sg13g2_tech.lef'}\nread_lef {pdk / 'sg13g2_stdcell.lef'}\nread_lef {lef_path}\n"
+        f"read_lef {pdk / 'sg13g2_tech.lef'}\nread_lef {pdk / 'sg13g2_stdcell.lef'}\n"
+        f"read_lef {sites_path}\nread_lef {lef_path}\n"
         "set master [[ord::get_db] findMaster lef_demo]\n"
-        "puts \"size [$master getWidth] [$master getHeight] pins [llength [$master getMTerms]]\"\n")
+        "set site [$master getSite]\n"
+        "puts \"size [$master getWidth] [$master getHeight] pins [llength [$master getMTerms]]\"\n"
+        "puts \"site [$site getName] [$site getWidth] [$site getHeight] [$site getSymmetryY]\"\n")
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "size 4800 7560 pins 5" in result.stdout
+    assert "site CoreSite_2h 480 7560 1" in result.stdout
     assert "ERROR" not in result.stdout and "WARNING" not in result.stdout
 
 
@@ -296,3 +314,115 @@ def test_failure_writes_no_file(tmp_path):
     out = tmp_path / "out.lef"
     code = lef.main(["--gds", str(gds), "--cell", str(write_cell(tmp_path / "cell.toml")), "--out", str(out)])
     assert code == 1 and not out.exists()
+
+
+# antenna areas
+
+def antenna_lines(block):
+    return [line.strip() for line in block.splitlines() if line.strip().startswith("ANTENNA")]
+
+
+def built_gds(name):
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    assert path.is_file(), f"{path} is missing; make draws it"
+    return path
+
+
+def cell_abstract(name):
+    description = lef.read_cell(ROOT / "cells" / name / "cell.toml")
+    layout, cell = lef.read_gds(built_gds(name), name)
+    return lef.extract(layout, cell, description, tpl.load(), name)
+
+
+def test_demo_antenna_areas(tmp_path):
+    _, pins, _ = parse_macro(build_demo(tmp_path), "lef_demo")
+    # A: 0.40 x 0.13 gate, X: 0.35 x 0.30 drain
+    assert antenna_lines(pins["A"]["block"]) == ["ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.052 LAYER Metal1 ;"]
+    assert antenna_lines(pins["X"]["block"]) == ["ANTENNADIFFAREA 0.105 LAYER Metal1 ;"]
+    for supply in ("VDD", "VDDV", "VSS"):
+        assert antenna_lines(pins[supply]["block"]) == []
+
+
+def test_pin_on_gate_and_diffusion_gets_both(tmp_path):
+    # X also drives a gate 0.30 wide and 0.13 long through a poly contact on its arm
+    shapes = changed(add_metal=[("Cont", (3.38, 1.82, 3.54, 1.98)), ("GatPoly", (3.34, 1.78, 3.58, 2.02)),
+                                ("GatPoly", (3.395, 1.00, 3.525, 1.80)), ("Activ", (3.30, 1.10, 3.70, 1.40))])
+    text = build_demo(tmp_path, shapes)
+    assert ("    USE SIGNAL ;\n"
+            "    ANTENNADIFFAREA 0.105 LAYER Metal1 ;\n"
+            "    ANTENNAMODEL OXIDE1 ;\n"
+            "      ANTENNAGATEAREA 0.039 LAYER Metal1 ;\n"
+            "    PORT\n") in text
+
+
+@pytest.mark.parametrize("shapes, message", [
+    (changed(drop_metal=[(3.02, 1.12, 3.18, 1.28)]), "pin X reaches no gate and no diffusion"),
+    (changed(drop_metal=[(0.30, 0.40, 1.10, 0.80)]), "pin A reaches no gate and no diffusion"),
+    (changed(drop_metal=[(0.30, 0.40, 1.10, 0.80), (2.90, 1.05, 3.25, 1.35)]), "reaches no gate and no diffusion"),
+])
+def test_pin_reaching_nothing_fails(tmp_path, shapes, message):
+    with pytest.raises(lef.LefError) as error:
+        build_demo(tmp_path, shapes)
+    assert message in str(error.value)
+
+
+def test_area_below_the_last_digit(tmp_path):
+    # The LEF gives 0.0001 um2, so a 5 nm x 10 nm drain still shows and a 5 nm x 5 nm one fails.
+    shapes = changed(drop_metal=[(2.90, 1.05, 3.25, 1.35)], add_metal=[("Activ", (3.10, 1.20, 3.11, 1.205))])
+    _, pins, _ = parse_macro(build_demo(tmp_path, shapes), "lef_demo")
+    assert antenna_lines(pins["X"]["block"]) == ["ANTENNADIFFAREA 0.0001 LAYER Metal1 ;"]
+
+    shapes = changed(drop_metal=[(2.90, 1.05, 3.25, 1.35)], add_metal=[("Activ", (3.10, 1.20, 3.105, 1.205))])
+    with pytest.raises(lef.LefError, match="diffusion area of pin X is 0.000025 um2, which rounds to 0"):
+        build_demo(tmp_path, shapes)
+
+
+@pytest.mark.parametrize("line, replacement, message", [
+    ("GatPoly = [5, 0]", "", "missing key layers.GatPoly"),
+    ("Activ = [1, 0]", 'Activ = "one"', "bad value for layers.Activ"),
+])
+def test_bad_antenna_layer_fails(tmp_path, line, replacement, message):
+    text = (ROOT / "tech" / "template.toml").read_text()
+    assert text.count(line) == 1
+    template = tmp_path / "template.toml"
+    template.write_text(text.replace(line, replacement))
+    gds = write_gds(tmp_path / "lef_demo.gds", demo_shapes())
+    with pytest.raises(tpl.TemplateError, match=message):
+        lef.build(gds, write_cell(tmp_path / "cell.toml"), template)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_buf_2", "sg13g2_and2_1"])
+def test_kit_cell_antenna_matches_kit_lef(cell):
+    _, pins, _ = parse_macro(lef.build(kit_gds(), CASES / f"lef_{cell}.toml"), cell)
+    _, kit_pins, _ = parse_macro(kit_lef().read_text(), cell)
+    for pin, kit in kit_pins.items():
+        assert antenna_lines(pins[pin]["block"]) == antenna_lines(kit["block"]), pin
+
+
+def test_aon_buf_x2_antenna_by_hand():
+    # Counted from the figures of the aon_buf_x2 layout program. Gate G3, 0.13 long, crosses
+    # the input NMOS strip (x 0.61 to 1.25, so W 0.64) and the PMOS strip (x 2.41 to 3.35,
+    # so W 0.94), so A has (0.64 + 0.94) x 0.13 = 0.2054 um2 of gate.
+    # X is the diffusion row R1 between G2 (top edge 2.22 + 0.13 = 2.35) and G1 (bottom edge
+    # 2.73), 0.38 high, across the PMOS strip (0.94) and the output NMOS strip (x 4.41 to 5.15,
+    # so 0.74), so X has (0.94 + 0.74) x 0.38 = 0.6384 um2 of drain.
+    abstract = cell_abstract("aon_buf_x2")
+    assert abstract.antenna == {"A": pytest.approx((0.2054, 0.0), abs=1e-9),
+                                "X": pytest.approx((0.0, 0.6384), abs=1e-9)}
+
+
+@pytest.mark.parametrize("name", ["aon_buf_x2", "iso_and_x1"])
+def test_gate_areas_match_the_cdl(name):
+    # sum of w x l over the CDL devices whose gate is the pin
+    expected = {}
+    for line in (ROOT / "cells" / name / f"{name}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Mm":
+            values = dict(word.split("=") for word in words[6:])
+            width, length = (float(values[key].removesuffix("u")) for key in ("w", "l"))
+            expected[words[2]] = expected.get(words[2], 0.0) + width * length
+    abstract = cell_abstract(name)
+    pins = [pin for pin, _ in lef.read_cell(ROOT / "cells" / name / "cell.toml")["pins"]]
+    assert sorted(abstract.antenna) == sorted(pins)
+    for pin in pins:
+        assert abstract.antenna[pin][0] == pytest.approx(expected.get(pin, 0.0), abs=1e-9), pin

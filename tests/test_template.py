@@ -121,9 +121,21 @@ def test_missing_section_fails(tmp_path):
     ("double", "rails", [["VSS", 0.0], ["VDDV", 3.78]]),
     ("double", "height", 7.0),
     ("rails", "layer", "Metal9"),
+    ("double", "site", "CoreSite"),
+    ("double", "site", ""),
+    ("double", "site_symmetry", "Z"),
 ])
 def test_bad_value_fails(tmp_path, section, key, bad):
     data = copy.deepcopy(real_data())
     data[section][key] = bad
     with pytest.raises(tpl.TemplateError):
         tpl.load(write_template(tmp_path, data))
+
+
+def test_sites_by_height():
+    template = tpl.load()
+    assert template.site_of(1) == "CoreSite"
+    assert template.site_of(2) == "CoreSite_2h"
+    assert template.double_site == ("CoreSite_2h", 0.48, 7.56, "Y")
+    with pytest.raises(tpl.TemplateError):
+        template.site_of(3)
