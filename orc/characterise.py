@@ -456,6 +456,7 @@ class Plan:
                 pin.capacitance = self.capacitance(name, measured)
                 pin.max_transition = SLEWS[-1]
             else:
+                pin.power_down_function = f"!{pin.related_power_pin} + {pin.related_ground_pin}"
                 pin.max_capacitance = self.loads[-1]
                 self.output_tables(pin, measured)
             pins.append(pin)

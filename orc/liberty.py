@@ -59,6 +59,7 @@ class Pin:
     related_power_pin: str
     related_ground_pin: str
     function: str = ""
+    power_down_function: str = ""
     capacitance: tuple = ()
     max_capacitance: float = 0.0
     max_transition: float = 0.0
@@ -195,6 +196,8 @@ def pin_group(out, pin):
         out.line(f'function : "{pin.function}";')
     out.line(f"related_power_pin : {pin.related_power_pin};")
     out.line(f"related_ground_pin : {pin.related_ground_pin};")
+    if pin.power_down_function:
+        out.line(f'power_down_function : "{pin.power_down_function}";')
     for name, value in pin.attributes.items():
         out.line(attribute(name, value))
     if pin.capacitance:

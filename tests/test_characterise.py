@@ -427,6 +427,8 @@ def test_release_cells_carry_supplies_and_attributes(release_library):
         assert aon.find("pin", name)[0].attributes["related_power_pin"] == "VDD"
     power = aon.find("pin", "X")[0].find("internal_power")[0]
     assert power.attributes["related_pg_pin"] == "VDD"
+    assert aon.find("pin", "X")[0].attributes["power_down_function"] == "!VDD + VSS"
+    assert "power_down_function" not in aon.find("pin", "A")[0].attributes
 
     iso = cell_of(release_library, "iso_and_x1")
     assert iso.attributes["is_isolation_cell"] == "true"
@@ -435,6 +437,7 @@ def test_release_cells_carry_supplies_and_attributes(release_library):
     senses = {timing.attributes["related_pin"]: timing.attributes["timing_sense"]
               for timing in iso.find("pin", "Y")[0].find("timing")}
     assert senses == {"A": "positive_unate", "ISO": "negative_unate"}
+    assert iso.find("pin", "Y")[0].attributes["power_down_function"] == "!VDDV + VSS"
     assert float(iso.attributes["area"]) == pytest.approx(2.88 * 3.78)
 
     top = liberty.parse(release_library.read_text()).groups[0]

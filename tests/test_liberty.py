@@ -53,7 +53,7 @@ def sample_library(name="orc_test_1p20V_25C"):
                                                                  (0.002, 0.002)),
                     max_transition=SLEWS[-1], attributes={"isolation_cell_enable_pin": True}),
         liberty.Pin("Y", "output", "VDDV", "VSS", function="A & !ISO", max_capacitance=0.3,
-                    timing=[timing], power=[power]),
+                    power_down_function="!VDDV + VSS", timing=[timing], power=[power]),
     ]
     iso = liberty.Cell("iso_test", 10.8864, {"VDDV": "primary_power", "VSS": "primary_ground"},
                        pins, [("!A&!ISO", 100.0), ("A&!ISO", 120.0), ("A&ISO", 90.0),
@@ -64,6 +64,7 @@ def sample_library(name="orc_test_1p20V_25C"):
                                                               (0.003, 0.003)),
                     max_transition=SLEWS[-1]),
         liberty.Pin("X", "output", "VDD", "VSS", function="A", max_capacitance=0.6,
+                    power_down_function="!VDD + VSS",
                     timing=[liberty.Timing("A", "positive_unate", {
                         "cell_rise": grid(1), "rise_transition": grid(1),
                         "cell_fall": grid(1), "fall_transition": grid(1)})]),
@@ -104,6 +105,8 @@ def test_cell_and_pin_attributes():
     assert iso.attributes["is_isolation_cell"] == "true"
     assert iso.find("pin", "ISO")[0].attributes["isolation_cell_enable_pin"] == "true"
     assert iso.find("pin", "A")[0].attributes["related_power_pin"] == "VDDV"
+    assert iso.find("pin", "Y")[0].attributes["power_down_function"] == "!VDDV + VSS"
+    assert "power_down_function" not in iso.find("pin", "A")[0].attributes
     assert float(iso.attributes["cell_leakage_power"]) == pytest.approx(97.5)
     aon = top.find("cell", "aon_test")[0]
     assert aon.find("pg_pin", "VDD")[0].attributes["pg_type"] == "backup_power"
