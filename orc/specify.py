@@ -345,6 +345,7 @@ def fill(text, library, path="model"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fill the specify delays of Verilog models from Liberty.")
     parser.add_argument("--lib", required=True, help="Liberty file, typical corner")
+    parser.add_argument("--out-dir", type=Path, help="write the filled models here instead of over the given ones")
     parser.add_argument("models", nargs="+", help="Verilog models, one cell each")
     options = parser.parse_args(argv)
 
@@ -363,7 +364,9 @@ def main(argv=None):
 
     # Nothing is written until every model is filled, so a failure leaves every file as it was.
     for model, old, new in results:
-        if new != old:
+        if options.out_dir:
+            files.write(options.out_dir / model.name, new)
+        elif new != old:
             files.write(model, new)
             print(f"specify: wrote {model}")
     return 0
