@@ -1,21 +1,38 @@
-"""Compare our cells with their nearest kit cells: area, delay, leakage and switching energy."""
+"""Compare our cells with their kit peers, both extracted and characterised on one bench."""
 
 import argparse
+import json
+import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from orc import cells, files, lef, limits
-from orc.specify import LibertyError, find_cell, nearest_point, read_liberty, table, unit
+from orc.characterise import drive_of
+from orc.specify import LibertyError, arcs, find_cell, read_liberty, table, unit
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELL = Path("libs.ref") / "sg13g2_stdcell"
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
-FIGURES = [
-    ("area_um2", "area", "um2"),
-    ("delay_ns", "delay, slowest arc and edge", "ns"),
-    ("leakage_pw", "leakage (cell_leakage_power)", "pW"),
-    ("energy_fj", "switching energy, rise plus fall, largest arc", "fJ"),
-]
+PEERS = Path("tech") / "peers"
+PEER_LIB = "build/compare/peers_{corner}.lib"
+CHECK = Path("build") / "compare" / "check.json"
+
+# fanout 4: four inputs of the kit's smallest inverter for each unit of drive
+LOAD_CELL = "sg13g2_inv_1"
+LOAD_PIN = "A"
+LOAD_COUNT = 4
+POINTS = ("fanout 4", "largest load")
+
+# The input slew is iterated until it repeats the peer's own output slew to 0.01 ps.
+SLEW_STEPS = 50
+SLEW_SETTLED_NS = 1e-5
+
+EDGES = ("rise", "fall")
+OTHER = {"rise": "fall", "fall": "rise"}
+SENSES = {"positive_unate": True, "negative_unate": False}
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
 
 
 class CompareError(Exception):
@@ -29,6 +46,10 @@ def kit_root():
         return files.kit() / STDCELL
     except files.FileError as error:
         raise CompareError(str(error)) from None
+
+
+def kit_lef():
+    return kit_root() / "lef" / "sg13g2_stdcell.lef"
 
 
 def corners(root=ROOT):
@@ -56,7 +77,16 @@ def our_liberty(corner, root=ROOT):
     return root / found[0]
 
 
+def peer_liberty(corner, root=ROOT):
+    """The peers' Liberty of a corner, characterised on our bench."""
+    path = root / PEER_LIB.format(corner=corner["name"])
+    if not path.is_file():
+        raise CompareError(f"{path}: not built; run make {PEER_LIB.format(corner=corner['name'])}")
+    return path
+
+
 def cell_description(name, root=ROOT):
+    """A cell's description by name, or a peer's by its path."""
     try:
         return cells.read(name, root)
     except cells.CellError as error:
@@ -76,6 +106,81 @@ def lef_area(path, macro):
     return width * height
 
 
+class Loaded:
+    """Liberty files read once each."""
+
+    def __init__(self):
+        self.files = {}
+
+    def __call__(self, path):
+        if path not in self.files:
+            try:
+                self.files[path] = read_liberty(path)
+            except LibertyError as error:
+                raise CompareError(str(error)) from None
+        return self.files[path]
+
+
+# pins
+
+def pin_map(description, name):
+    """({our pin: peer's pin}, {our pin: reason it meets none}) of a cell description."""
+    where = f"cells/{name}/cell.toml"
+    pins = {pin.get("name"): pin.get("direction") for pin in description.get("pin", []) if isinstance(pin, dict)}
+    paired = description.get("peer_pins")
+    left = description.get("peer_left_out", {})
+    if not isinstance(paired, dict) or not paired:
+        raise CompareError(f"{where} has no peer_pins")
+    if not isinstance(left, dict):
+        raise CompareError(f"{where}: peer_left_out is no table")
+    for ours, theirs in paired.items():
+        if ours not in pins:
+            raise CompareError(f"{where}: peer_pins names {ours}, which is no pin of {name}")
+        if not isinstance(theirs, str) or not theirs:
+            raise CompareError(f"{where}: peer_pins gives {ours} no pin of the peer")
+    if len(set(paired.values())) != len(paired):
+        raise CompareError(f"{where}: peer_pins pairs two of our pins with one pin of the peer")
+    for ours, reason in left.items():
+        if ours not in pins:
+            raise CompareError(f"{where}: peer_left_out names {ours}, which is no pin of {name}")
+        if ours in paired:
+            raise CompareError(f"{where}: {ours} is both paired and left out")
+        if not isinstance(reason, str) or not reason.strip():
+            raise CompareError(f"{where}: peer_left_out gives {ours} no reason")
+    if missing := [pin for pin in pins if pin not in paired and pin not in left]:
+        raise CompareError(f"{where}: {', '.join(missing)} neither in peer_pins nor in peer_left_out")
+    if not {"input", "output"} <= {pins[pin] for pin in paired}:
+        raise CompareError(f"{where}: peer_pins must pair an input and an output")
+    return dict(paired), dict(left)
+
+
+def pairs(our_cell, peer_cell, paired):
+    """[((related, pin) of ours, (related, pin) of the peer's)] of every arc of ours between paired pins."""
+    found = []
+    for related, pin in arcs(our_cell):
+        if related in paired and pin in paired:
+            found.append(((related, pin), (paired[related], paired[pin])))
+    theirs = set(arcs(peer_cell))
+    for _, arc in found:
+        if arc not in theirs:
+            raise CompareError(f"{peer_cell.name} has no arc {arc[0]} => {arc[1]}")
+    back = {peer_pin: pin for pin, peer_pin in paired.items()}
+    for related, pin in theirs:
+        if related in back and pin in back and ((back[related], back[pin]), (related, pin)) not in found:
+            raise CompareError(f"{our_cell.name} has no arc {back[related]} => {back[pin]} to meet {peer_cell.name}'s {related} => {pin}")
+    for pin, peer_pin in paired.items():
+        if our_cell.get("pin", pin) is None:
+            raise CompareError(f"{our_cell.name} has no pin {pin}")
+        found_pin = peer_cell.get("pin", peer_pin)
+        if found_pin is None:
+            raise CompareError(f"{peer_cell.name} has no pin {peer_pin}")
+        if found_pin.attrs.get("direction") != our_cell.get("pin", pin).attrs.get("direction"):
+            raise CompareError(f"{our_cell.name} pin {pin} and {peer_cell.name} pin {peer_pin} differ in direction")
+    if not found:
+        raise CompareError(f"{our_cell.name}: no arc runs between paired pins")
+    return found
+
+
 # tables
 
 def value_at(library, found, slew_ns, load_pf):
@@ -83,9 +188,9 @@ def value_at(library, found, slew_ns, load_pf):
     time, capacitance = unit(library, "time_unit", "s"), unit(library, "capacitive_load_unit", "f")
     spots = []
     for variable, index in found.axes:
-        if variable in ("input_net_transition", "input_transition_time"):
+        if variable in SLEW_VARIABLES:
             target = slew_ns * 1e-9 / time
-        elif variable == "total_output_net_capacitance":
+        elif variable in LOAD_VARIABLES:
             target = load_pf * 1e-12 / capacitance
         else:
             raise CompareError(f"{found.where}: axis {variable} is neither input slew nor load")
@@ -111,44 +216,130 @@ def value_at(library, found, slew_ns, load_pf):
     return along(row_low) + (along(row_high) - along(row_low)) * row_share
 
 
-def output_pins(cell):
-    return [pin for pin in cell.all("pin") if pin.attrs.get("direction") == "output"]
+def arc_groups(cell, related, pin, kind="timing"):
+    output = cell.get("pin", pin)
+    groups = [group for group in output.all(kind) if group.attrs.get("related_pin") == related] if output else []
+    if not groups:
+        raise CompareError(f"{cell.name}: no {kind} group from {related} to {pin}")
+    return groups
 
 
-def stated_point(library, cell):
-    """(slew ns, load pF): the grid point of the cell's first delay table nearest 0.1 ns and 0.02 pF."""
-    for pin in output_pins(cell):
-        for group in pin.all("timing"):
-            for kind in ("cell_rise", "cell_fall"):
-                if group.all(kind):
-                    _, slew, load = nearest_point(library, table(library, group.all(kind)[0], f"{cell.name} {kind}"))
-                    if slew is None or load is None:
-                        raise CompareError(f"{cell.name} {kind}: a delay table needs both slew and load")
-                    return slew, load
-    raise CompareError(f"{cell.name} has no delay table")
+def arc_table(library, cell, group, related, pin, kind):
+    tables = group.all(kind)
+    if not tables:
+        raise CompareError(f"{cell.name} ({related} => {pin}): no {kind} table")
+    return table(library, tables[0], f"{cell.name} ({related} => {pin}) {kind}")
 
 
-def arc_delays(library, cell, slew, load):
-    """{(related, pin, edge): ns} of every arc at the point."""
+def arc_sense(cell, related, pin):
+    """True for a positive unate arc, False for a negative one."""
+    senses = {group.attrs.get("timing_sense") for group in arc_groups(cell, related, pin)}
+    if len(senses) != 1 or not senses <= set(SENSES):
+        raise CompareError(f"{cell.name} ({related} => {pin}): timing_sense {', '.join(sorted(map(str, senses)))}, "
+                           "and only a unate arc can be compared")
+    return SENSES[senses.pop()]
+
+
+def input_edge(edge, positive):
+    """The input edge that makes an output edge."""
+    return edge if positive else OTHER[edge]
+
+
+def lookup(library, cell, related, pin, kind, slew_ns, load_pf):
+    """ns of a delay or transition table at a point, the largest over the arc's timing groups."""
     time = unit(library, "time_unit", "s") / 1e-9
-    found = {}
-    for pin in output_pins(cell):
-        for group in pin.all("timing"):
-            related = group.attrs.get("related_pin", "")
-            for edge in ("rise", "fall"):
-                tables = group.all(f"cell_{edge}")
-                if not tables:
-                    raise CompareError(f"{cell.name} ({related} => {pin.name}): no cell_{edge} table")
-                value = value_at(library, table(library, tables[0], f"{cell.name} {pin.name} cell_{edge}"), slew, load) * time
-                found[related, pin.name, edge] = max(found.get((related, pin.name, edge), value), value)
-    if not found:
-        raise CompareError(f"{cell.name} has no timing arc")
+    return max(value_at(library, arc_table(library, cell, group, related, pin, kind), slew_ns, load_pf) * time
+               for group in arc_groups(cell, related, pin))
+
+
+def grid(library, cell, related, pin):
+    """(slews in ns, loads in pF) of the arc's first cell_rise table."""
+    found = arc_table(library, cell, arc_groups(cell, related, pin)[0], related, pin, "cell_rise")
+    time, capacitance = unit(library, "time_unit", "s") / 1e-9, unit(library, "capacitive_load_unit", "f") / 1e-12
+    axes = {}
+    for variable, index in found.axes:
+        if variable in SLEW_VARIABLES:
+            axes["slew"] = [value * time for value in index]
+        elif variable in LOAD_VARIABLES:
+            axes["load"] = [value * capacitance for value in index]
+    if set(axes) != {"slew", "load"}:
+        raise CompareError(f"{found.where}: the table needs a slew and a load axis")
+    return axes["slew"], axes["load"]
+
+
+@dataclass
+class Point:
+    """A load and the slews of a rising and a falling input edge."""
+    name: str
+    load_pf: float
+    slews: dict
+    steps: int = 0
+
+    def slew(self, edge, positive):
+        """ns of the input slew under an output edge."""
+        return self.slews[input_edge(edge, positive)]
+
+
+def settle_slews(library, cell, related, pin, load_pf):
+    """({edge: ns}, steps): the slews that a chain of the cell, each stage loaded with load_pf, passes on.
+
+    Each step drives the arc with the slews the last step gave out, starting at the grid's least slew."""
+    positive = arc_sense(cell, related, pin)
+    start = grid(library, cell, related, pin)[0][0]
+    slews = {edge: start for edge in EDGES}
+    for step in range(1, SLEW_STEPS + 1):
+        given = {edge: lookup(library, cell, related, pin, f"{edge}_transition", slews[input_edge(edge, positive)], load_pf)
+                 for edge in EDGES}
+        if all(abs(given[edge] - slews[edge]) <= SLEW_SETTLED_NS for edge in EDGES):
+            return given, step
+        slews = given
+    raise CompareError(f"{cell.name} ({related} => {pin}): the input slew at {load_pf:g} pF did not settle in {SLEW_STEPS} steps")
+
+
+def load_capacitance(kit):
+    """pF of one input of the kit's load inverter."""
+    cell = find_cell(kit, LOAD_CELL)
+    pin = cell.get("pin", LOAD_PIN)
+    if pin is None or "capacitance" not in pin.attrs:
+        raise CompareError(f"{LOAD_CELL} pin {LOAD_PIN} has no capacitance in library {kit.name}")
+    try:
+        value = float(pin.attrs["capacitance"])
+    except ValueError:
+        raise CompareError(f"{LOAD_CELL} pin {LOAD_PIN}: capacitance {pin.attrs['capacitance']!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CompareError(f"{LOAD_CELL} pin {LOAD_PIN}: capacitance {value:g}")
+    return value * unit(kit, "capacitive_load_unit", "f") / 1e-12
+
+
+def points(bench, cell, related, pin, kit, drive):
+    """The two points of a pair: fanout 4 and the largest load of the grid, each with the peer's own slews."""
+    loads = [LOAD_COUNT * load_capacitance(kit) * drive, grid(bench, cell, related, pin)[1][-1]]
+    found = []
+    for name, load in zip(POINTS, loads):
+        slews, steps = settle_slews(bench, cell, related, pin, load)
+        found.append(Point(name, load, slews, steps))
     return found
 
 
-def worst_delay(library, cell, slew, load):
-    """ns of the slowest arc and output edge at the point."""
-    return max(arc_delays(library, cell, slew, load).values())
+def delay(library, cell, related, pin, edge, point):
+    """ns of one output edge of an arc."""
+    positive = arc_sense(cell, related, pin)
+    return lookup(library, cell, related, pin, f"cell_{edge}", point.slew(edge, positive), point.load_pf)
+
+
+def energy(library, cell, related, pin, point):
+    """fJ of an arc's rise plus fall internal energy, summed over supplies.
+
+    Groups of one supply that differ by when are taken at their largest."""
+    positive = arc_sense(cell, related, pin)
+    scale = unit(library, "capacitive_load_unit", "f") * unit(library, "voltage_unit", "V") ** 2 / 1e-15
+    each = {}
+    for group in arc_groups(cell, related, pin, "internal_power"):
+        total = sum(value_at(library, arc_table(library, cell, group, related, pin, f"{edge}_power"),
+                             point.slew(edge, positive), point.load_pf) for edge in EDGES)
+        supply = group.attrs.get("related_pg_pin", "")
+        each[supply] = max(each.get(supply, total), total)
+    return sum(each.values()) * scale
 
 
 def leakage(library, cell):
@@ -161,94 +352,295 @@ def leakage(library, cell):
     return value * unit(library, "leakage_power_unit", "W") / 1e-12
 
 
-def arc_energies(library, cell, slew, load):
-    """{(related, pin): fJ} of rise plus fall internal energy, summed over supplies.
-
-    Groups of one arc and supply that differ by when are taken at their largest."""
-    scale = unit(library, "capacitive_load_unit", "f") * unit(library, "voltage_unit", "V") ** 2 / 1e-15
-    each = {}
-    for pin in output_pins(cell):
-        for group in pin.all("internal_power"):
-            related = group.attrs.get("related_pin")
-            if not related:
-                continue
-            total = 0.0
-            for kind in ("rise_power", "fall_power"):
-                tables = group.all(kind)
-                if not tables:
-                    raise CompareError(f"{cell.name} internal_power of {related} to {pin.name}: no {kind} table")
-                total += value_at(library, table(library, tables[0], f"{cell.name} {pin.name} {kind}"), slew, load)
-            key = (related, pin.name, group.attrs.get("related_pg_pin", ""))
-            each[key] = max(each.get(key, total), total)
-    if not each:
-        raise CompareError(f"{cell.name} has no internal_power on an output")
-    arcs = {}
-    for (related, pin, _), total in each.items():
-        arcs[related, pin] = arcs.get((related, pin), 0.0) + total * scale
-    return arcs
-
-
-def energy(library, cell, slew, load):
-    """fJ of the arc that takes the most energy."""
-    return max(arc_energies(library, cell, slew, load).values())
-
-
-def figures(library, cell, slew, load, area):
-    return {"area_um2": area, "delay_ns": worst_delay(library, cell, slew, load),
-            "leakage_pw": leakage(library, cell), "energy_fj": energy(library, cell, slew, load)}
-
-
 # comparison
 
-class Loaded:
-    """Liberty files read once each."""
-
-    def __init__(self):
-        self.files = {}
-
-    def __call__(self, path):
-        if path not in self.files:
-            try:
-                self.files[path] = read_liberty(path)
-            except LibertyError as error:
-                raise CompareError(str(error)) from None
-        return self.files[path]
-
-
-def compare(name, corner, root=ROOT, loaded=None, our_lib=None, kit_lib=None, our_lef=None, kit_lef=None):
-    """{figure: (ours, kit's)} with the peer's name and the stated point, for one cell at one corner."""
+def compare(name, corner, root=ROOT, loaded=None, our_lib=None, peer_lib=None, kit_lib=None, our_lef=None, peer_lef=None):
+    """One cell against its peer at one corner: pins, points, and each figure of ours, of the peer on our bench
+    and of the peer in the kit's Liberty."""
     loaded = loaded or Loaded()
-    peer = cell_description(name, root).get("peer")
+    description = cell_description(name, root)
+    peer = description.get("peer")
     if not peer:
         raise CompareError(f"cells/{name}/cell.toml names no peer")
-    ours, kit = loaded(our_lib or our_liberty(corner, root)), loaded(kit_lib or kit_liberty(corner))
+    paired, left = pin_map(description, name)
+    drive = float(description.get("drive", drive_of(name)))
+    peer_description = cell_description(Path(root) / PEERS / f"{peer}.toml")
+    if peer_description.get("name") != peer:
+        raise CompareError(f"{PEERS / f'{peer}.toml'} describes {peer_description.get('name')!r}, not {peer}")
+    peer_drive = float(peer_description.get("drive", drive_of(peer)))
+    if peer_drive != drive:
+        raise CompareError(f"{name} has drive {drive:g} and its peer {peer} {peer_drive:g}")
+    ours = loaded(our_lib or our_liberty(corner, root))
+    bench = loaded(peer_lib or peer_liberty(corner, root))
+    kit = loaded(kit_lib or kit_liberty(corner))
+
     try:
-        our_cell, kit_cell = find_cell(ours, name), find_cell(kit, peer)
-        slew, load = stated_point(kit, kit_cell)
-        mine = figures(ours, our_cell, slew, load, lef_area(our_lef or root / "lef" / f"{name}.lef", name))
-        theirs = figures(kit, kit_cell, slew, load, lef_area(kit_lef or kit_root() / "lef" / "sg13g2_stdcell.lef", peer))
+        our_cell, bench_cell, kit_cell = find_cell(ours, name), find_cell(bench, peer), find_cell(kit, peer)
+        matched = pairs(our_cell, bench_cell, paired)
+        pairs(our_cell, kit_cell, paired)
+        for (related, pin), (peer_related, peer_pin) in matched:
+            senses = {arc_sense(our_cell, related, pin), arc_sense(bench_cell, peer_related, peer_pin),
+                      arc_sense(kit_cell, peer_related, peer_pin)}
+            if len(senses) != 1:
+                raise CompareError(f"{name} ({related} => {pin}) and {peer} ({peer_related} => {peer_pin}) differ in sense")
+        found = points(bench, bench_cell, *matched[0][1], kit, drive)
+
+        delays, energies = [], []
+        for at, point in enumerate(found):
+            for (related, pin), (peer_related, peer_pin) in matched:
+                for edge in EDGES:
+                    delays.append({"arc": (related, pin), "peer_arc": (peer_related, peer_pin), "edge": edge, "point": at,
+                                   "ours": delay(ours, our_cell, related, pin, edge, point),
+                                   "bench": delay(bench, bench_cell, peer_related, peer_pin, edge, point),
+                                   "kit": delay(kit, kit_cell, peer_related, peer_pin, edge, point)})
+                energies.append({"arc": (related, pin), "peer_arc": (peer_related, peer_pin), "point": at,
+                                 "ours": energy(ours, our_cell, related, pin, point),
+                                 "bench": energy(bench, bench_cell, peer_related, peer_pin, point),
+                                 "kit": energy(kit, kit_cell, peer_related, peer_pin, point)})
+        leaks = {"ours": leakage(ours, our_cell), "bench": leakage(bench, bench_cell), "kit": leakage(kit, kit_cell)}
     except LibertyError as error:
         raise CompareError(str(error)) from None
-    return {"cell": name, "peer": peer, "corner": corner["name"], "slew_ns": slew, "load_pf": load,
-            "figures": {key: (mine[key], theirs[key]) for key, _, _ in FIGURES}}
+    area = {"ours": lef_area(our_lef or Path(root) / "lef" / f"{name}.lef", name), "peer": lef_area(peer_lef or kit_lef(), peer)}
+    return {"cell": name, "peer": peer, "corner": corner["name"], "pins": paired, "left_out": left, "points": found,
+            "delays": delays, "energies": energies, "leakage": leaks, "area": area,
+            "weakness": description.get("weakness", [])}
 
 
-def table_lines(results):
-    """A Markdown table of several comparisons."""
-    lines = ["| cell | kit cell | corner | figure | ours | kit | ours / kit |", "| --- | --- | --- | --- | --- | --- | --- |"]
+def weaknesses(results):
+    """[(weakness entry, {(point, corner): ratio of our delay to the peer's on the bench})] of one cell's [[weakness]] entries.
+
+    An entry names a paired input, an output edge and a point, and ours must be the slower there at every corner."""
+    if not results:
+        raise CompareError("no comparison to read the weaknesses from")
+    name = results[0]["cell"]
+    found = []
+    for entry in results[0]["weakness"]:
+        if not isinstance(entry, dict):
+            raise CompareError(f"cells/{name}/cell.toml: a weakness is no table")
+        where = f"cells/{name}/cell.toml weakness {entry.get('pin')} {entry.get('edge')}"
+        if not isinstance(entry.get("reason"), str) or not entry["reason"].strip():
+            raise CompareError(f"{where}: no reason")
+        if entry.get("point") not in POINTS:
+            raise CompareError(f"{where}: point {entry.get('point')!r} is not one of {', '.join(POINTS)}")
+        ratios = {}
+        for result in results:
+            for at, point in enumerate(result["points"]):
+                rows = [row for row in result["delays"] if row["arc"][0] == entry.get("pin") and row["edge"] == entry.get("edge")
+                        and row["point"] == at]
+                if len(rows) != 1:
+                    raise CompareError(f"{where}: no paired arc from {entry.get('pin')} with output edge {entry.get('edge')!r}")
+                ratios[point.name, result["corner"]] = rows[0]["ours"] / rows[0]["bench"]
+        if faster := [corner for (point, corner), ratio in ratios.items() if point == entry["point"] and ratio <= 1]:
+            raise CompareError(f"{where}: {name} is no slower than its peer at {', '.join(faster)}; remove the weakness")
+        found.append((entry, ratios))
+    return found
+
+
+POINT_WORDS = {"fanout 4": "at fanout 4", "largest load": "at the largest load"}
+
+
+def weakness_text(results, entry, ratios):
+    """One paragraph on a weakness, its ratios at every point and corner and its reason."""
+    first = results[0]
+    row = [row for row in first["delays"] if row["arc"][0] == entry["pin"]][0]
+    arc, peer_arc = row["arc"], row["peer_arc"]
+    corners_seen = list(dict.fromkeys(result["corner"] for result in results))
+    parts = []
+    for point in [entry["point"]] + [other for other in POINTS if other != entry["point"]]:
+        loads = list(dict.fromkeys(number(found.load_pf) for result in results for found in result["points"] if found.name == point))
+        times = " and ".join(f"{ratios[point, corner]:.2f} times at {corner}" for corner in corners_seen)
+        parts.append(f"{times} {POINT_WORDS[point]} ({' and '.join(loads)} pF)")
+    parts[0] = parts[0].replace(" times at", " times as long at", 1)
+    return (f"{arc[1]} takes longer to {entry['edge']} from {arc[0]} than {peer_arc[1]} of {first['peer']} does: "
+            + ", and ".join(parts) + f". {entry['reason'].strip()}")
+
+
+# the check's figures
+
+def read_check(path, results):
+    """The second simulation's result, checked against the comparison it claims to match."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CompareError(f"{path}: missing; run make compare-check") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise CompareError(f"{path}: unreadable ({error})") from None
+    try:
+        key = (data["cell"], data["corner"], data["point"])
+        arc = tuple(data["arc"])
+        edges = {edge: {field: float(data["edges"][edge][field]) for field in ("ours_ns", "peer_ns", "table_ours_ns", "table_peer_ns")}
+                 for edge in EDGES}
+        spent = {field: float(data["energy"][field]) for field in ("ours_fj", "peer_fj", "table_ours_fj", "table_peer_fj")}
+        tolerance, passed = float(data["tolerance"]), data["passed"]
+        load, slews = float(data["load_pf"]), {edge: float(data["slews"][edge]) for edge in EDGES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CompareError(f"{path}: garbled ({error!r})") from None
+    if passed is not True:
+        raise CompareError(f"{path}: the second simulation did not pass")
+    result = [found for found in results if (found["cell"], found["corner"]) == key[:2]]
+    if not result:
+        raise CompareError(f"{path}: checks {key[0]} at {key[1]}, which this comparison does not hold")
+    point = [at for at, found in enumerate(result[0]["points"]) if found.name == key[2]]
+    if not point:
+        raise CompareError(f"{path}: no point {key[2]!r}")
+    recorded = [((row["ours"], row["bench"]), (edges[row["edge"]]["table_ours_ns"], edges[row["edge"]]["table_peer_ns"]))
+                for row in result[0]["delays"] if row["point"] == point[0] and row["arc"] == arc]
+    recorded += [((row["ours"], row["bench"]), (spent["table_ours_fj"], spent["table_peer_fj"]))
+                 for row in result[0]["energies"] if row["point"] == point[0] and row["arc"] == arc]
+    same = all(math.isclose(mine, written, rel_tol=1e-9) for values, copy in recorded for mine, written in zip(values, copy))
+    if len(recorded) != len(EDGES) + 1 or not same:
+        raise CompareError(f"{path}: made from other tables than this comparison; run make compare-check")
+    return dict(data, edges=edges, energy=spent, tolerance=tolerance, load_pf=load, slews=slews)
+
+
+# the page
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def arc_name(arc):
+    return f"{arc[0]} to {arc[1]}"
+
+
+def page(results, check, command):
+    peers = list(dict.fromkeys(result["peer"] for result in results))
+    corners_seen = list(dict.fromkeys(result["corner"] for result in results))
+    lines = ["# Comparison with the kit's cells", "",
+             "Generated by orc/compare.py (make compare). Edit the generator, cells/NAME/cell.toml or tech/peers/, not this page.", "",
+             "Each of our cells is set beside its peer, the nearest cell of sg13g2_stdcell, on one bench. "
+             "Both cells are extracted by `signoff extract` and characterised by orc/characterise.py with the same decks, "
+             "grid and corners, so a ratio compares like with like. "
+             "The peer's figure in the kit's own Liberty stands in a column of its own. "
+             "It comes with the kit, not from this bench, and its distance from the bench figure shows how far "
+             "a comparison against the kit's Liberty would be off.", "",
+             "## Run", "",
+             f"Every figure on this page was made by `{command}` on the tree this page is committed with. "
+             f"For each peer ({', '.join(peers)}) that ran `signoff extract signoff/cells.toml PEER`, and at each corner "
+             f"({', '.join(corners_seen)}) `python3 -m orc.characterise --corner CORNER --cell-toml 'tech/peers/{{cell}}.toml' "
+             f"--netlist 'build/extracted/{{cell}}.spice'` with the kit's LEF, into {PEER_LIB.format(corner='CORNER')}. "
+             "Our cells were read from lib/ and lef/, the peers' areas from the kit's LEF and the load inverter's capacitance "
+             "from the kit's Liberty of each corner. The second simulation at the end is `make compare-check`, "
+             "which `make compare` runs first.", ""]
+
+    lines += ["## Pins", "",
+              "Two cells are compared arc by arc, from one input to one output, on the pins that cells/NAME/cell.toml pairs.", "",
+              "| cell | kit cell | pins paired (ours = kit's) | left out |", "| --- | --- | --- | --- |"]
+    seen = {}
     for result in results:
-        for key, words, unit_name in FIGURES:
-            mine, theirs = result["figures"][key]
-            ratio = f"{mine / theirs:.2f}" if theirs else "-"
-            lines.append(f"| {result['cell']} | {result['peer']} | {result['corner']} | {words} ({unit_name}) "
-                         f"| {mine:.4g} | {theirs:.4g} | {ratio} |")
+        seen.setdefault(result["cell"], result)
+    for result in seen.values():
+        paired = ", ".join(f"{ours} = {theirs}" for ours, theirs in result["pins"].items())
+        lines.append(f"| {result['cell']} | {result['peer']} | {paired} | {', '.join(result['left_out']) or 'none'} |")
+    lines.append("")
+    for result in seen.values():
+        for pin, reason in result["left_out"].items():
+            lines += [f"{pin} of {result['cell']} meets no pin of {result['peer']}. {reason.strip()}", ""]
+
+    lines += ["## Points", "",
+              f"Each pair is read at two loads. Fanout 4 is the capacitance of {LOAD_COUNT} inputs of {LOAD_CELL} "
+              f"(pin {LOAD_PIN} in the kit's Liberty of the corner) for each unit of drive, and the drive is read from "
+              "the cell's name as the characteriser reads it. The largest load is the last of the grid. "
+              "At each load the input slews are those that the peer passes on when it drives a copy of itself with that load. "
+              f"They are found by iteration on the peer's transition tables of the bench, from the grid's least slew, "
+              f"until a step moves neither slew by more than {SLEW_SETTLED_NS * 1e3:g} ps, "
+              f"and the comparison fails if {SLEW_STEPS} steps do not get there. "
+              "An output edge is read at the slew of the input edge that makes it.", "",
+              "| cell | kit cell | corner | point | load (pF) | rising input slew (ns) | falling input slew (ns) | steps |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for result in results:
+        for point in result["points"]:
+            lines.append(f"| {result['cell']} | {result['peer']} | {result['corner']} | {point.name} | {number(point.load_pf)} "
+                         f"| {number(point.slews['rise'])} | {number(point.slews['fall'])} | {point.steps} |")
+    lines.append("")
+
+    lines += ["## Delay", "",
+              "Delays run from 50 % of the input to 50 % of the output. The bench columns hold ours and the peer's on one bench, "
+              "and the last two give the peer in the kit's Liberty at the same point.", "",
+              "| cell | arc | kit arc | output edge | corner | point | ours (ns) | kit cell, bench (ns) | ours / kit cell "
+              "| kit cell, kit's Liberty (ns) | kit's Liberty / bench |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for result in results:
+        for row in result["delays"]:
+            lines.append(f"| {result['cell']} | {arc_name(row['arc'])} | {arc_name(row['peer_arc'])} | {row['edge']} "
+                         f"| {result['corner']} | {result['points'][row['point']].name} | {number(row['ours'])} "
+                         f"| {number(row['bench'])} | {row['ours'] / row['bench']:.2f} | {number(row['kit'])} "
+                         f"| {row['kit'] / row['bench']:.2f} |")
+    lines.append("")
+
+    lines += ["## Switching energy", "",
+              "The switching energy of an arc is its rise plus fall internal energy. That is the energy drawn from the supplies "
+              "over both edges, less leakage and less the supply voltage times the charge that the load takes while it rises.", "",
+              "| cell | arc | kit arc | corner | point | ours (fJ) | kit cell, bench (fJ) | ours / kit cell "
+              "| kit cell, kit's Liberty (fJ) | kit's Liberty / bench |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for result in results:
+        for row in result["energies"]:
+            lines.append(f"| {result['cell']} | {arc_name(row['arc'])} | {arc_name(row['peer_arc'])} | {result['corner']} "
+                         f"| {result['points'][row['point']].name} | {number(row['ours'])} | {number(row['bench'])} "
+                         f"| {row['ours'] / row['bench']:.2f} | {number(row['kit'])} | {row['kit'] / row['bench']:.2f} |")
+    lines.append("")
+
+    lines += ["## Leakage and area", "",
+              "Leakage is cell_leakage_power, and area is the SIZE of each LEF macro.", "",
+              "| cell | kit cell | figure | corner | ours | kit cell, bench | ours / kit cell | kit cell, kit's Liberty | kit's Liberty / bench |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for result in results:
+        leaks = result["leakage"]
+        lines.append(f"| {result['cell']} | {result['peer']} | leakage (pW) | {result['corner']} | {number(leaks['ours'])} "
+                     f"| {number(leaks['bench'])} | {leaks['ours'] / leaks['bench']:.2f} | {number(leaks['kit'])} "
+                     f"| {leaks['kit'] / leaks['bench']:.2f} |")
+    for result in seen.values():
+        area = result["area"]
+        lines.append(f"| {result['cell']} | {result['peer']} | area (um2) |  | {number(area['ours'])} | {number(area['peer'])} "
+                     f"| {area['ours'] / area['peer']:.2f} |  |  |")
+    lines.append("")
+
+    known = [(cell, found) for cell in seen for found in weaknesses([result for result in results if result["cell"] == cell])]
+    if known:
+        lines += ["## Known weaknesses", ""]
+        for cell, (entry, ratios) in known:
+            lines += [f"{cell}: {weakness_text([result for result in results if result['cell'] == cell], entry, ratios)}", ""]
+
+    lines += second_simulation(check)
+    return "\n".join(lines) + "\n"
+
+
+def second_simulation(check):
+    arc = f"{check['arc'][0]} to {check['arc'][1]}"
+    ratios = [values["table_ours_ns"] / values["table_peer_ns"] for values in check["edges"].values()]
+    spread = max(ratios) / min(ratios) - 1
+    lines = ["## Second simulation", "",
+             f"One ratio of each output edge is checked by `make compare-check` (orc/crosscheck.py): a single ngspice transient "
+             f"holds both extracted netlists, {check['cell']} and {check['peer']}, each with its own straight-ramp driver and load, "
+             f"at corner {check['corner']} and point {check['point']} ({number(check['load_pf'])} pF, input slews "
+             f"{number(check['slews']['rise'])} ns rising and {number(check['slews']['fall'])} ns falling). "
+             f"Its ratio of ours to the peer must lie within {check['tolerance'] * 100:g} % of the ratio read from the tables. "
+             f"The tables' rise and fall ratios differ by {spread * 100:.0f} % here, so a swapped edge would miss by that much, "
+             "and a factor of 2 or a swapped sense by more.", "",
+             f"| arc | output edge | ours (ns) | kit cell (ns) | simulated ratio | table ratio | off by |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for edge, values in check["edges"].items():
+        simulated = values["ours_ns"] / values["peer_ns"]
+        tabled = values["table_ours_ns"] / values["table_peer_ns"]
+        lines.append(f"| {arc} | {edge} | {number(values['ours_ns'])} | {number(values['peer_ns'])} | {simulated:.3f} "
+                     f"| {tabled:.3f} | {(simulated / tabled - 1) * 100:+.2f} % |")
+    spent = check["energy"]
+    simulated, tabled = spent["ours_fj"] / spent["peer_fj"], spent["table_ours_fj"] / spent["table_peer_fj"]
+    lines += ["", f"The same transient gives the switching energy of both cells, from their supplies as the characteriser takes it "
+              "but with leakage left in.", "",
+              "| arc | figure | ours (fJ) | kit cell (fJ) | simulated ratio | table ratio | off by |",
+              "| --- | --- | --- | --- | --- | --- | --- |",
+              f"| {arc} | switching energy, rise plus fall | {number(spent['ours_fj'])} | {number(spent['peer_fj'])} "
+              f"| {simulated:.3f} | {tabled:.3f} | {(simulated / tabled - 1) * 100:+.2f} % |", ""]
     return lines
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare our cells with their nearest kit cells.")
+    parser = argparse.ArgumentParser(description="Compare our cells with their kit peers on one bench.")
     parser.add_argument("--corner", action="append", help="corner of signoff/cells.limits.toml (default: all)")
-    parser.add_argument("--out", type=Path, help="write a markdown page here instead of printing the table")
+    parser.add_argument("--out", type=Path, help="write the page here instead of printing the delay ratios")
+    parser.add_argument("--check", type=Path, default=ROOT / CHECK, help=f"the second simulation's result (default {CHECK})")
     parser.add_argument("cells", nargs="+")
     options = parser.parse_args(argv)
     try:
@@ -257,21 +649,19 @@ def main(argv=None):
         if unknown := [name for name in chosen if name not in known]:
             raise CompareError(f"no corner {', '.join(unknown)} in signoff/cells.limits.toml")
         loaded = Loaded()
-        results = [compare(cell, known[corner], loaded=loaded) for corner in chosen for cell in options.cells]
+        results = [compare(cell, known[corner], loaded=loaded) for cell in options.cells for corner in chosen]
+        check = read_check(options.check, results) if options.out else None
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    lines = table_lines(results)
-    for corner in chosen:
-        points = sorted({(result["slew_ns"], result["load_pf"], result["peer"]) for result in results if result["corner"] == corner})
-        lines += [""] + [f"{corner}: {peer} and ours at input slew {slew:g} ns and load {load:g} pF"
-                         for slew, load, peer in points]
     if options.out:
-        head = ["# Comparison with the kit's cells", "",
-                "Generated by orc/compare.py (make compare) from lib/, lef/ and the kit's Liberty and LEF.", ""]
-        files.write(options.out, "\n".join(head + lines) + "\n")
-    else:
-        print("\n".join(lines))
+        files.write(options.out, page(results, check, "make compare"))
+        print(f"compare: wrote {options.out}")
+        return 0
+    for result in results:
+        for row in result["delays"]:
+            print(f"{result['cell']} {arc_name(row['arc'])} {row['edge']} {result['corner']} "
+                  f"{result['points'][row['point']].name}: {row['ours'] / row['bench']:.2f}")
     return 0
 
 

@@ -1,21 +1,29 @@
-"""The kit comparison against hand-read table entries and small Liberty variants."""
+"""The kit comparison against points, delays and energies worked by hand from linear test tables."""
 
+import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from orc import compare, datasheet, specify
+from orc import compare, specify
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-OURS = CASES / "model_typ.lib"
+LIB = CASES / "compare_typ.lib"
 LEF = CASES / "compare_cells.lef"
 CORNERS = compare.corners()
+KIT_INVERTER = {"tt": 0.00286745, "ss": 0.0027026}
 
 
-def variant(tmp_path, *edits):
-    text = OURS.read_text()
+def run(name, corner="tt", lib=LIB, root=ROOT, **sources):
+    chosen = {"our_lib": lib, "peer_lib": lib, "kit_lib": lib, "our_lef": LEF, **sources}
+    return compare.compare(name, CORNERS[corner], root, compare.Loaded(), **chosen)
+
+
+def variant(tmp_path, *edits, source=LIB):
+    text = source.read_text()
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new, 1)
@@ -24,32 +32,163 @@ def variant(tmp_path, *edits):
     return path
 
 
+def linear(constant, per_load, per_slew):
+    """The values block of a 3 by 3 table that is linear in load and slew."""
+    rows = [", ".join(f"{constant + per_load * load + per_slew * slew:.6f}" for load in (0.001, 0.0234, 0.0648))
+            for slew in (0.0186, 0.0966, 0.3294)]
+    return "values ( \\\n" + ", \\\n".join(f'            "{row}"' for row in rows) + " \\\n          );"
+
+
+def set_table(text, start, kind, *coefficients):
+    """The text with the first table of a kind after start made linear."""
+    begin = text.index("values (", text.index(f"{kind} (", start))
+    end = text.index(");", begin) + 2
+    return text[:begin] + linear(*coefficients) + text[end:]
+
+
+def retable(tmp_path, cell, related, kind, *coefficients, source=LIB):
+    """A copy of the test library with one table of one arc made linear."""
+    text = source.read_text()
+    start = text.index(f'related_pin : "{related}"', text.index(f"cell ({cell})"))
+    path = tmp_path / f"{cell}_{related}_{kind}.lib"
+    path.write_text(set_table(text, start, kind, *coefficients))
+    return path
+
+
 def group_text(text, cell, related, kind):
-    """The text of the first group of a kind (timing, internal_power) of an arc of a cell in the test library."""
+    """(start, end) of the first group of a kind (timing, internal_power) of an arc of a cell."""
     cell_start = text.index(f"cell ({cell})")
     start = text.index(f"      {kind} () {{\n        related_pin : \"{related}\"", cell_start)
     end = text.index("\n      }\n", start) + len("\n      }\n")
     return start, end
 
 
-def ours(path, cell="iso_and_x1"):
+def cell_of(path, name):
     library = specify.read_liberty(path)
-    return library, specify.find_cell(library, cell)
+    return library, specify.find_cell(library, name)
 
 
-# against the kit's own files
+def tmp_root(tmp_path, name, old=None, new=None):
+    """A project root with one cell's description, edited, and the peers' descriptions."""
+    (tmp_path / "cells" / name).mkdir(parents=True)
+    text = (ROOT / "cells" / name / "cell.toml").read_text()
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    (tmp_path / "cells" / name / "cell.toml").write_text(text)
+    shutil.copytree(ROOT / "tech" / "peers", tmp_path / "tech" / "peers")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    return tmp_path
 
-def test_kit_peer_read_by_hand():
-    """sg13g2_buf_2 at tt: row 0.0966 ns and column 0.001 pF of its tables, SIZE 2.4 BY 3.78."""
-    result = compare.compare("aon_buf_x2", CORNERS["tt"], our_lib=OURS, our_lef=LEF)
-    assert (result["peer"], result["slew_ns"], result["load_pf"]) == ("sg13g2_buf_2", 0.0966, 0.001)
-    kit = {key: pair[1] for key, pair in result["figures"].items()}
-    assert kit["area_um2"] == pytest.approx(2.4 * 3.78)
-    assert kit["delay_ns"] == pytest.approx(0.0973287)
-    assert kit["leakage_pw"] == pytest.approx(181.545)
-    assert kit["energy_fj"] == pytest.approx((0.00944881 + 0.00920769) * 1e3)
-    mine = {key: pair[0] for key, pair in result["figures"].items()}
-    assert mine == pytest.approx({"area_um2": 3.84 * 7.56, "delay_ns": 0.07299, "leakage_pw": 250.0, "energy_fj": (0.0108 + 0.0099) * 1e3})
+
+# points
+
+def test_fanout_and_largest_load_points_by_hand():
+    """sg13g2_buf_2: rise transition 0.02 + 2 L + 0.2 s and fall 0.015 + 1.5 L + 0.1 s, so s = a / (1 - b)."""
+    fanout, largest = run("aon_buf_x2")["points"]
+    assert fanout.name == "fanout 4" and largest.name == "largest load"
+    assert fanout.load_pf == pytest.approx(4 * 0.0028 * 2)
+    assert fanout.slews["rise"] == pytest.approx((0.02 + 2 * 0.0224) / 0.8, abs=1e-5)
+    assert fanout.slews["fall"] == pytest.approx((0.015 + 1.5 * 0.0224) / 0.9, abs=1e-5)
+    assert largest.load_pf == pytest.approx(0.0648)
+    assert largest.slews["rise"] == pytest.approx((0.02 + 2 * 0.0648) / 0.8, abs=1e-5)
+    assert 1 < fanout.steps <= compare.SLEW_STEPS
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_fanout_load_from_the_kit_inverter(corner):
+    result = run("aon_buf_x2", corner, kit_lib=None)
+    assert result["points"][0].load_pf == pytest.approx(4 * KIT_INVERTER[corner] * 2)
+
+
+def test_drive_one_cell_takes_four_inverters():
+    assert run("iso_and_x1")["points"][0].load_pf == pytest.approx(4 * 0.0028)
+
+
+def test_inverting_arc_alternates_its_slews():
+    """ISO to Y of iso_and_x1: rise 0.03 + 6 L + 0.3 s from a falling input, fall 0.02 + 3 L + 0.2 s from a rising one."""
+    library, cell = cell_of(LIB, "iso_and_x1")
+    slews, _ = compare.settle_slews(library, cell, "ISO", "Y", 0.0112)
+    rise_alone, fall_alone = 0.03 + 6 * 0.0112, 0.02 + 3 * 0.0112
+    rise = (rise_alone + 0.3 * fall_alone) / (1 - 0.3 * 0.2)
+    assert slews["rise"] == pytest.approx(rise, abs=1e-5)
+    assert slews["fall"] == pytest.approx(fall_alone + 0.2 * rise, abs=1e-5)
+
+
+def test_slews_settle_on_the_step_limit_and_fail_one_short(monkeypatch):
+    library, cell = cell_of(LIB, "sg13g2_buf_2")
+    _, steps = compare.settle_slews(library, cell, "A", "X", 0.0224)
+    monkeypatch.setattr(compare, "SLEW_STEPS", steps)
+    compare.settle_slews(library, cell, "A", "X", 0.0224)
+    monkeypatch.setattr(compare, "SLEW_STEPS", steps - 1)
+    with pytest.raises(compare.CompareError, match=f"did not settle in {steps - 1} steps"):
+        compare.settle_slews(library, cell, "A", "X", 0.0224)
+
+
+def test_slews_that_swing_do_not_settle(tmp_path):
+    """0.34 - s sends 0.0186 to 0.3214 and back for ever."""
+    library, cell = cell_of(retable(tmp_path, "sg13g2_buf_2", "A", "rise_transition", 0.34, 0.0, -1.0), "sg13g2_buf_2")
+    with pytest.raises(compare.CompareError, match="did not settle"):
+        compare.settle_slews(library, cell, "A", "X", 0.0224)
+
+
+def test_slews_that_leave_the_grid_fail(tmp_path):
+    library, cell = cell_of(retable(tmp_path, "sg13g2_buf_2", "A", "rise_transition", 0.3, 0.0, 0.5), "sg13g2_buf_2")
+    with pytest.raises(compare.CompareError, match="outside its index"):
+        compare.settle_slews(library, cell, "A", "X", 0.0224)
+
+
+# figures by hand
+
+def test_delays_by_hand():
+    """aon_buf_x2 rise 0.040 + L + 0.3 s, sg13g2_buf_2 rise 0.045 + L + 0.3 s, falls 0.035 and 0.040 + 0.8 L + 0.25 s."""
+    result = run("aon_buf_x2")
+    point = result["points"][0]
+    rows = {(row["edge"], row["point"]): row for row in result["delays"]}
+    rise, fall = rows["rise", 0], rows["fall", 0]
+    assert (rise["arc"], rise["peer_arc"]) == (("A", "X"), ("A", "X"))
+    assert rise["ours"] == pytest.approx(0.040 + point.load_pf + 0.3 * point.slews["rise"])
+    assert rise["bench"] == pytest.approx(0.045 + point.load_pf + 0.3 * point.slews["rise"])
+    assert fall["ours"] == pytest.approx(0.035 + 0.8 * point.load_pf + 0.25 * point.slews["fall"])
+    assert fall["kit"] == fall["bench"]
+
+
+def test_kit_column_reads_the_kit_library(tmp_path):
+    kit = retable(tmp_path, "sg13g2_buf_2", "A", "cell_rise", 0.050, 1.0, 0.3)
+    result = run("aon_buf_x2", kit_lib=kit)
+    point = result["points"][0]
+    row = [row for row in result["delays"] if row["edge"] == "rise" and row["point"] == 0][0]
+    assert row["kit"] == pytest.approx(0.050 + point.load_pf + 0.3 * point.slews["rise"])
+    assert row["bench"] == pytest.approx(row["kit"] - 0.005)
+
+
+def test_energy_by_hand():
+    """aon_buf_x2: (0.008 + 0.05 L + 0.01 s rise) + (0.007 + 0.04 L + 0.01 s fall) pJ."""
+    result = run("aon_buf_x2")
+    point = result["points"][0]
+    load, slews = point.load_pf, point.slews
+    expected = (0.008 + 0.05 * load + 0.01 * slews["rise"] + 0.007 + 0.04 * load + 0.01 * slews["fall"]) * 1e3
+    assert result["energies"][0]["ours"] == pytest.approx(expected)
+
+
+def test_leakage_and_area_by_hand():
+    result = run("iso_and_x1")
+    assert result["leakage"] == {"ours": 90.0, "bench": 120.0, "kit": 120.0}
+    assert result["area"]["ours"] == pytest.approx(1.92 * 3.78)
+    assert result["area"]["peer"] == pytest.approx(2.4 * 3.78)
+
+
+def test_inverting_arc_reads_the_other_input_edge():
+    library, cell = cell_of(LIB, "iso_and_x1")
+    point = compare.Point("test", 0.0112, {"rise": 0.05, "fall": 0.2})
+    assert compare.delay(library, cell, "ISO", "Y", "rise", point) == pytest.approx(0.030 + 4 * 0.0112 + 0.2 * 0.2)
+    assert compare.delay(library, cell, "A", "Y", "rise", point) == pytest.approx(0.050 + 4 * 0.0112 + 0.3 * 0.05)
+
+
+def test_kit_table_read_by_hand():
+    """sg13g2_buf_2 at tt in the kit's Liberty: cell_fall at 0.0966 ns and 0.001 pF is 0.0973287 ns."""
+    library, cell = cell_of(compare.kit_liberty(CORNERS["tt"]), "sg13g2_buf_2")
+    assert compare.lookup(library, cell, "A", "X", "cell_fall", 0.0966, 0.001) == pytest.approx(0.0973287)
 
 
 def test_kit_files_by_corner():
@@ -60,64 +199,122 @@ def test_kit_files_by_corner():
         compare.kit_liberty({"name": "skew", "process": "sf", "vdd": 1.2, "temp": 25})
 
 
-def test_missing_kit_corner_file_fails():
-    with pytest.raises(compare.CompareError, match="No such file"):
-        compare.compare("aon_buf_x2", {"name": "hot", "process": "tt", "vdd": 1.2, "temp": 85}, our_lib=OURS, our_lef=LEF)
+# pin map and pairs
+
+def description(**changes):
+    base = {"name": "iso_and_x1", "pin": [{"name": "A", "direction": "input"}, {"name": "ISO", "direction": "input"},
+                                          {"name": "Y", "direction": "output"}],
+            "peer_pins": {"A": "A", "Y": "X"}, "peer_left_out": {"ISO": "inverting"}}
+    base.update(changes)
+    return {key: value for key, value in base.items() if value is not None}
+
+
+def test_pin_map_of_the_isolation_cell():
+    paired, left = compare.pin_map(compare.cell_description("iso_and_x1"), "iso_and_x1")
+    assert paired == {"A": "A", "Y": "X"}
+    assert list(left) == ["ISO"] and "non-inverting" in left["ISO"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"peer_pins": None}, "has no peer_pins"),
+    ({"peer_pins": "A"}, "has no peer_pins"),
+    ({"peer_pins": {"A": "A", "Y": "X", "Q": "B"}}, "Q, which is no pin"),
+    ({"peer_pins": {"A": "X", "Y": "X"}}, "two of our pins with one pin"),
+    ({"peer_pins": {"A": "A", "Y": ""}}, "gives Y no pin of the peer"),
+    ({"peer_left_out": {}}, "ISO neither in peer_pins nor in peer_left_out"),
+    ({"peer_left_out": {"ISO": " "}}, "gives ISO no reason"),
+    ({"peer_left_out": {"ISO": "x", "A": "y"}}, "A is both paired and left out"),
+    ({"peer_left_out": ["ISO"]}, "peer_left_out is no table"),
+    ({"peer_pins": {"A": "A", "ISO": "B"}, "peer_left_out": {"Y": "x"}}, "must pair an input and an output"),
+])
+def test_bad_pin_maps_fail(changes, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.pin_map(description(**changes), "iso_and_x1")
+
+
+def test_pairs_meet_on_the_mapped_pins():
+    _, ours = cell_of(LIB, "iso_and_x1")
+    _, theirs = cell_of(LIB, "sg13g2_and2_1")
+    assert compare.pairs(ours, theirs, {"A": "A", "Y": "X"}) == [(("A", "Y"), ("A", "X"))]
+    assert compare.pairs(ours, theirs, {"A": "B", "Y": "X"}) == [(("A", "Y"), ("B", "X"))]
+
+
+def test_iso_against_b_differs_in_sense(tmp_path):
+    root = tmp_root(tmp_path, "iso_and_x1", 'peer_pins = { A = "A", Y = "X" }', 'peer_pins = { A = "A", ISO = "B", Y = "X" }')
+    text = (root / "cells" / "iso_and_x1" / "cell.toml").read_text()
+    (root / "cells" / "iso_and_x1" / "cell.toml").write_text(re.sub(r"peer_left_out = .*\n", "", text))
+    with pytest.raises(compare.CompareError, match=r"\(ISO => Y\) and sg13g2_and2_1 \(B => X\) differ in sense"):
+        run("iso_and_x1", root=root)
+
+
+def test_peer_without_the_mapped_arc_fails():
+    _, ours = cell_of(LIB, "aon_buf_x2")
+    _, theirs = cell_of(LIB, "sg13g2_buf_2")
+    with pytest.raises(compare.CompareError, match="sg13g2_buf_2 has no arc B => X"):
+        compare.pairs(ours, theirs, {"A": "B", "X": "X"})
+
+
+def test_peer_arc_that_we_lack_fails(tmp_path):
+    text = LIB.read_text()
+    start, end = group_text(text, "iso_and_x1", "ISO", "timing")
+    path = tmp_path / "no_iso.lib"
+    path.write_text(text[:start] + text[end:])
+    _, ours = cell_of(path, "iso_and_x1")
+    _, theirs = cell_of(LIB, "sg13g2_and2_1")
+    with pytest.raises(compare.CompareError, match="no arc ISO => Y to meet sg13g2_and2_1's B => X"):
+        compare.pairs(ours, theirs, {"A": "A", "ISO": "B", "Y": "X"})
 
 
 # worst picks, in both orders
 
-@pytest.mark.parametrize("slower", ["A", "ISO"])
-def test_slowest_arc(tmp_path, slower):
-    edits = [("0.06330", "0.06330")] if slower == "A" else [("0.04550", "0.09000")]
-    library, cell = ours(variant(tmp_path, *edits))
-    assert compare.worst_delay(library, cell, 0.0966, 0.0234) == pytest.approx(0.0633 if slower == "A" else 0.09)
-
-
-def test_slowest_edge(tmp_path):
-    library, cell = ours(variant(tmp_path, ("0.05440", "0.07000")))
-    assert compare.worst_delay(library, cell, 0.0966, 0.0234) == pytest.approx(0.07)
-
-
-@pytest.mark.parametrize("larger", ["A", "ISO"])
-def test_largest_energy_arc(tmp_path, larger):
-    edits = [] if larger == "A" else [("0.00400", "0.00900")]
-    library, cell = ours(variant(tmp_path, *edits) if edits else OURS)
-    expected = 0.005 + 0.0045 if larger == "A" else 0.009 + 0.0035
-    assert compare.energy(library, cell, 0.0966, 0.0234) == pytest.approx(expected * 1e3)
+@pytest.mark.parametrize("order", ["large_first", "large_second"])
+def test_delay_of_one_arc_takes_the_slowest_when(tmp_path, order):
+    text = LIB.read_text()
+    start, end = group_text(text, "aon_buf_x2", "A", "timing")
+    group = text[start:end]
+    slow = set_table(group, 0, "cell_rise", 0.090, 1.0, 0.30).replace("related_pin", 'when : "!B";\n        related_pin')
+    fast = group.replace("related_pin", 'when : "B";\n        related_pin')
+    both = [slow, fast] if order == "large_first" else [fast, slow]
+    path = tmp_path / "when.lib"
+    path.write_text(text[:start] + "".join(both) + text[end:])
+    library, cell = cell_of(path, "aon_buf_x2")
+    assert compare.lookup(library, cell, "A", "X", "cell_rise", 0.0966, 0.0234) == pytest.approx(0.090 + 0.0234 + 0.3 * 0.0966)
 
 
 @pytest.mark.parametrize("order", ["large_first", "large_second"])
 def test_energy_of_one_arc_and_supply_takes_the_largest_when(tmp_path, order):
-    text = OURS.read_text()
+    text = LIB.read_text()
     start, end = group_text(text, "iso_and_x1", "A", "internal_power")
     group = text[start:end]
-    large = group.replace("0.00500", "0.00800").replace("related_pin", 'when : "!ISO";\n        related_pin')
+    large = set_table(group, 0, "rise_power", 0.008, 0.03, 0.01).replace("related_pin", 'when : "!ISO";\n        related_pin')
     small = group.replace("related_pin", 'when : "ISO";\n        related_pin')
     both = [large, small] if order == "large_first" else [small, large]
     path = tmp_path / "when.lib"
     path.write_text(text[:start] + "".join(both) + text[end:])
-    library, cell = ours(path)
-    assert compare.energy(library, cell, 0.0966, 0.0234) == pytest.approx((0.008 + 0.0045) * 1e3)
+    library, cell = cell_of(path, "iso_and_x1")
+    point = compare.Point("test", 0.0234, {"rise": 0.0966, "fall": 0.0966})
+    expected = (0.008 + 0.03 * 0.0234 + 0.01 * 0.0966) + (0.004 + 0.02 * 0.0234 + 0.01 * 0.0966)
+    assert compare.energy(library, cell, "A", "Y", point) == pytest.approx(expected * 1e3)
 
 
-def test_energy_adds_supplies_of_one_arc(tmp_path):
-    text = OURS.read_text()
+def test_energy_adds_the_supplies_of_one_arc(tmp_path):
+    text = LIB.read_text()
     start, end = group_text(text, "iso_and_x1", "A", "internal_power")
     group = text[start:end]
-    on = lambda pin: group.replace("related_pin : \"A\";", f"related_pin : \"A\";\n        related_pg_pin : {pin};")
+    on = lambda pin: group.replace('related_pin : "A";', f'related_pin : "A";\n        related_pg_pin : {pin};')
     path = tmp_path / "supplies.lib"
     path.write_text(text[:start] + on("VDDV") + on("VDD") + text[end:])
-    library, cell = ours(path)
-    assert compare.energy(library, cell, 0.0966, 0.0234) == pytest.approx(2 * (0.005 + 0.0045) * 1e3)
+    library, cell = cell_of(path, "iso_and_x1")
+    point = compare.Point("test", 0.0234, {"rise": 0.0966, "fall": 0.0966})
+    single = compare.energy(*cell_of(LIB, "iso_and_x1"), "A", "Y", point)
+    assert compare.energy(library, cell, "A", "Y", point) == pytest.approx(2 * single)
 
 
 # table reading
 
 def test_value_between_grid_points():
-    library, cell = ours(OURS)
-    group = specify.timing_groups(cell, "A", "Y")[0].all("cell_rise")[0]
-    found = specify.table(library, group, "test")
+    library, cell = cell_of(CASES / "model_typ.lib", "iso_and_x1")
+    found = specify.table(library, specify.timing_groups(cell, "A", "Y")[0].all("cell_rise")[0], "test")
     rows = found.values
     middle = (rows[1][1] + rows[1][2] + rows[2][1] + rows[2][2]) / 4
     assert compare.value_at(library, found, (0.0966 + 0.3294) / 2, (0.0234 + 0.0648) / 2) == pytest.approx(middle)
@@ -126,52 +323,105 @@ def test_value_between_grid_points():
 
 @pytest.mark.parametrize("slew, load", [(0.0185, 0.0234), (0.3295, 0.0234), (0.0966, 0.0009), (0.0966, 0.0649)])
 def test_value_beyond_the_grid_fails(slew, load):
-    library, cell = ours(OURS)
+    library, cell = cell_of(LIB, "iso_and_x1")
     found = specify.table(library, specify.timing_groups(cell, "A", "Y")[0].all("cell_rise")[0], "test")
     with pytest.raises(compare.CompareError, match="outside its index"):
         compare.value_at(library, found, slew, load)
 
 
 def test_leakage_in_nanowatt_library(tmp_path):
-    library, cell = ours(variant(tmp_path, ('leakage_power_unit : "1pW"', 'leakage_power_unit : "1nW"')))
+    library, cell = cell_of(variant(tmp_path, ('leakage_power_unit : "1pW"', 'leakage_power_unit : "1nW"')), "iso_and_x1")
     assert compare.leakage(library, cell) == pytest.approx(90e3)
 
 
 # missing and garbled inputs
 
-def test_missing_peer_in_kit_fails(tmp_path):
-    kit = variant(tmp_path, ("cell (aon_buf_x2)", "cell (sg13g2_buf_1)"))
+def test_missing_peer_library_fails(tmp_path):
+    root = tmp_root(tmp_path, "aon_buf_x2")
+    with pytest.raises(compare.CompareError, match="peers_tt.lib: not built"):
+        run("aon_buf_x2", root=root, peer_lib=None)
+
+
+def test_missing_peer_description_fails(tmp_path):
+    root = tmp_root(tmp_path, "aon_buf_x2")
+    (root / "tech" / "peers" / "sg13g2_buf_2.toml").unlink()
+    with pytest.raises(compare.CompareError, match="sg13g2_buf_2.toml: cell description not found"):
+        run("aon_buf_x2", root=root)
+
+
+def test_peer_description_of_another_cell_fails(tmp_path):
+    root = tmp_root(tmp_path, "aon_buf_x2")
+    path = root / "tech" / "peers" / "sg13g2_buf_2.toml"
+    path.write_text(path.read_text().replace('name = "sg13g2_buf_2"', 'name = "sg13g2_buf_4"'))
+    with pytest.raises(compare.CompareError, match="describes 'sg13g2_buf_4'"):
+        run("aon_buf_x2", root=root)
+
+
+def test_peer_of_another_drive_fails(tmp_path):
+    root = tmp_root(tmp_path, "aon_buf_x2")
+    path = root / "tech" / "peers" / "sg13g2_buf_2.toml"
+    path.write_text(path.read_text().replace("rows = 1", "rows = 1\ndrive = 1"))
+    with pytest.raises(compare.CompareError, match="has drive 2 and its peer sg13g2_buf_2 1"):
+        run("aon_buf_x2", root=root)
+
+
+def test_missing_peer_in_the_bench_library_fails(tmp_path):
+    bench = variant(tmp_path, ("cell (sg13g2_buf_2)", "cell (sg13g2_buf_1)"))
     with pytest.raises(compare.CompareError, match="has no cell sg13g2_buf_2"):
-        compare.compare("aon_buf_x2", CORNERS["tt"], our_lib=OURS, kit_lib=kit, our_lef=LEF)
+        run("aon_buf_x2", peer_lib=bench)
 
 
 def test_missing_own_cell_fails(tmp_path):
-    lib = variant(tmp_path, ("cell (iso_and_x1)", "cell (iso_or_x1)"))
     with pytest.raises(compare.CompareError, match="has no cell iso_and_x1"):
-        compare.compare("iso_and_x1", CORNERS["tt"], our_lib=lib, our_lef=LEF)
+        run("iso_and_x1", our_lib=variant(tmp_path, ("cell (iso_and_x1)", "cell (iso_or_x1)")))
 
 
-def test_missing_leakage_fails(tmp_path):
-    library, cell = ours(variant(tmp_path, ("cell_leakage_power : 90.0;", "")))
-    with pytest.raises(compare.CompareError, match="no cell_leakage_power"):
-        compare.leakage(library, cell)
+def test_kit_without_the_load_inverter_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="has no cell sg13g2_inv_1"):
+        run("iso_and_x1", kit_lib=variant(tmp_path, ("cell (sg13g2_inv_1)", "cell (sg13g2_inv_2)")))
 
 
-def test_missing_energy_table_fails(tmp_path):
-    text = OURS.read_text()
-    start = text.index("cell (iso_and_x1)")
-    at = text.index("fall_power (power_3x3)", start)
-    path = tmp_path / "cut.lib"
-    path.write_text(text[:at] + "fall_pwr (power_3x3)" + text[at + len("fall_power (power_3x3)"):])
-    library, cell = ours(path)
-    with pytest.raises(compare.CompareError, match="no fall_power table"):
-        compare.energy(library, cell, 0.0966, 0.0234)
+def test_garbled_inverter_capacitance_fails(tmp_path):
+    kit = variant(tmp_path, ("capacitance : 0.0028;\n    }\n    pin (Y)", "capacitance : 2.8f;\n    }\n    pin (Y)"))
+    with pytest.raises(compare.CompareError, match="capacitance '2.8f'"):
+        run("iso_and_x1", kit_lib=kit)
+
+
+def test_missing_transition_table_fails(tmp_path):
+    bench = variant(tmp_path, ("cell (sg13g2_and2_1)", "cell (sg13g2_and2_1)"))
+    text = bench.read_text()
+    at = text.index("fall_transition", text.index("cell (sg13g2_and2_1)"))
+    bench.write_text(text[:at] + "fall_transit" + text[at + len("fall_transition"):])
+    with pytest.raises(compare.CompareError, match="no fall_transition table"):
+        run("iso_and_x1", peer_lib=bench)
 
 
 def test_missing_delay_table_fails(tmp_path):
-    library, cell = ours(variant(tmp_path, ("cell_fall (delay_3x3)", "cell_fell (delay_3x3)")), "aon_buf_x2")
+    library, cell = cell_of(variant(tmp_path, ("cell_fall (delay_3x3)", "cell_fell (delay_3x3)")), "aon_buf_x2")
     with pytest.raises(compare.CompareError, match="no cell_fall table"):
-        compare.worst_delay(library, cell, 0.0966, 0.0234)
+        compare.delay(library, cell, "A", "X", "fall", compare.Point("test", 0.0234, {"rise": 0.1, "fall": 0.1}))
+
+
+def test_missing_energy_table_fails(tmp_path):
+    text = LIB.read_text()
+    at = text.index("fall_power (power_3x3)", text.index("cell (iso_and_x1)"))
+    path = tmp_path / "cut.lib"
+    path.write_text(text[:at] + "fall_pwr (power_3x3)" + text[at + len("fall_power (power_3x3)"):])
+    library, cell = cell_of(path, "iso_and_x1")
+    with pytest.raises(compare.CompareError, match="no fall_power table"):
+        compare.energy(library, cell, "A", "Y", compare.Point("test", 0.0234, {"rise": 0.1, "fall": 0.1}))
+
+
+def test_non_unate_arc_fails(tmp_path):
+    library, cell = cell_of(variant(tmp_path, ("timing_sense : positive_unate;", "timing_sense : non_unate;")), "aon_buf_x2")
+    with pytest.raises(compare.CompareError, match="only a unate arc"):
+        compare.arc_sense(cell, "A", "X")
+
+
+def test_missing_leakage_fails(tmp_path):
+    library, cell = cell_of(variant(tmp_path, ("cell_leakage_power : 90.0;", "")), "iso_and_x1")
+    with pytest.raises(compare.CompareError, match="no cell_leakage_power"):
+        compare.leakage(library, cell)
 
 
 def test_missing_macro_fails(tmp_path):
@@ -193,13 +443,12 @@ def test_cell_without_peer_fails(tmp_path):
     (tmp_path / "cells" / "lone_x1").mkdir(parents=True)
     (tmp_path / "cells" / "lone_x1" / "cell.toml").write_text('name = "lone_x1"\n')
     with pytest.raises(compare.CompareError, match="names no peer"):
-        compare.compare("lone_x1", CORNERS["tt"], root=tmp_path, our_lib=OURS, our_lef=LEF)
+        run("lone_x1", root=tmp_path)
 
 
 def test_garbled_liberty_fails(tmp_path):
-    lib = variant(tmp_path, ("cell (iso_and_x1) {", "cell (iso_and_x1) {{"))
     with pytest.raises(compare.CompareError, match="line"):
-        compare.compare("iso_and_x1", CORNERS["tt"], our_lib=lib, our_lef=LEF)
+        run("iso_and_x1", our_lib=variant(tmp_path, ("cell (iso_and_x1) {", "cell (iso_and_x1) {{")))
 
 
 def test_command_fails_on_unknown_corner(capsys):
@@ -207,102 +456,106 @@ def test_command_fails_on_unknown_corner(capsys):
     assert "no corner nokit_corner" in capsys.readouterr().err
 
 
-# datasheets
+# weaknesses
+
+def weakness_root(tmp_path, **entry):
+    fields = {"pin": "A", "edge": "rise", "point": "largest load", "reason": "Two PMOS in series.", **entry}
+    text = "".join(f"{key} = {json.dumps(value)}\n" for key, value in fields.items() if value is not None)
+    root = tmp_root(tmp_path, "iso_and_x1")
+    path = root / "cells" / "iso_and_x1" / "cell.toml"
+    path.write_text(path.read_text().split("[[weakness]]")[0] + "[[weakness]]\n" + text)
+    return root
 
 
-VALUES = CASES / "compare_values.csv"
-LOADED = compare.Loaded()
+def test_weakness_of_the_isolation_cell_by_hand():
+    results = [run("iso_and_x1", corner) for corner in ("tt", "ss")]
+    [(entry, ratios)] = compare.weaknesses(results)
+    point = results[0]["points"][1]
+    ours = 0.050 + 4 * point.load_pf + 0.3 * point.slews["rise"]
+    theirs = 0.060 + 2 * point.load_pf + 0.3 * point.slews["rise"]
+    assert ratios["largest load", "tt"] == pytest.approx(ours / theirs)
+    text = compare.weakness_text(results, entry, ratios)
+    assert text.startswith(f"Y takes longer to rise from A than X of sg13g2_and2_1 does: {ours / theirs:.2f} times as long at tt")
+    assert "at the largest load (0.0648 pF)" in text and "at fanout 4 (0.0112 pF)" in text
+    assert text.endswith("so at a heavy load Y rises at close to half the speed.")
 
 
-def page(name, values=VALUES):
-    return datasheet.render(name, values_path=values, loaded=LOADED, libs={"tt": OURS, "ss": OURS}, lef=LEF)
+def test_weakness_where_we_are_faster_fails(tmp_path):
+    root = weakness_root(tmp_path, edge="fall")
+    with pytest.raises(compare.CompareError, match="no slower than its peer at tt, ss"):
+        compare.weaknesses([run("iso_and_x1", corner, root=root) for corner in ("tt", "ss")])
 
 
-def values_file(tmp_path, *rows):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
+@pytest.mark.parametrize("entry, message", [
+    ({"reason": None}, "no reason"),
+    ({"point": "fanout 3"}, "point 'fanout 3' is not one of"),
+    ({"pin": "ISO"}, "no paired arc from ISO"),
+    ({"edge": "up"}, "no paired arc from A with output edge 'up'"),
+])
+def test_bad_weakness_fails(tmp_path, entry, message):
+    root = weakness_root(tmp_path, **entry)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.weaknesses([run("iso_and_x1", "tt", root=root)])
+
+
+# the second simulation's record
+
+def record(result, point=1, **changes):
+    rows = {row["edge"]: row for row in result["delays"] if row["point"] == point}
+    energy = [row for row in result["energies"] if row["point"] == point][0]
+    found = result["points"][point]
+    data = {"cell": result["cell"], "peer": result["peer"], "corner": result["corner"], "point": found.name,
+            "arc": list(rows["rise"]["arc"]), "load_pf": found.load_pf, "slews": found.slews, "tolerance": 0.05,
+            "edges": {edge: {"ours_ns": row["ours"] * 1.01, "peer_ns": row["bench"], "table_ours_ns": row["ours"],
+                             "table_peer_ns": row["bench"]} for edge, row in rows.items()},
+            "energy": {"ours_fj": energy["ours"], "peer_fj": energy["bench"], "table_ours_fj": energy["ours"],
+                       "table_peer_fj": energy["bench"]}, "problems": [], "passed": True}
+    data.update(changes)
+    return data
+
+
+def write_record(tmp_path, data):
+    path = tmp_path / "check.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
     return path
 
 
-def test_page_says_it_is_generated():
-    assert page("aon_buf_x2").startswith("Generated by orc/datasheet.py")
+def test_record_of_the_same_tables_is_read(tmp_path):
+    result = run("iso_and_x1")
+    check = compare.read_check(write_record(tmp_path, record(result)), [result])
+    assert check["edges"]["rise"]["table_ours_ns"] == pytest.approx(result["delays"][2]["ours"])
 
 
-def test_page_of_the_isolation_cell():
-    text = page("iso_and_x1")
-    assert "Function: Y = A & !ISO." in text
-    assert "While ISO is high, Y is held low, also with VDDV off." in text
-    assert "| delay ISO to Y, output fall | 0.0366 | 0.0366 | ns |" in text
-    assert "| 0.9677 | 1.496 | mV | at most 60 | signoff run signoff/cells.toml, bench iso, extracted netlist |" in text
-    assert "| area (um2) |  | 7.258 | 9.072 | 0.80 |" in text
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: "{", "unreadable"),
+    (lambda data: {key: value for key, value in data.items() if key != "energy"}, "garbled"),
+    (lambda data: dict(data, edges={"rise": data["edges"]["rise"]}), "garbled"),
+    (lambda data: dict(data, tolerance="five"), "garbled"),
+    (lambda data: dict(data, passed=False), "did not pass"),
+    (lambda data: dict(data, corner="ss"), "checks iso_and_x1 at ss"),
+    (lambda data: dict(data, point="fanout 3"), "no point 'fanout 3'"),
+    (lambda data: dict(data, energy=dict(data["energy"], table_ours_fj=data["energy"]["table_ours_fj"] * 1.001)), "other tables"),
+    (lambda data: dict(data, edges=dict(data["edges"], fall=data["edges"]["rise"])), "other tables"),
+])
+def test_bad_record_fails(tmp_path, damage, message):
+    result = run("iso_and_x1")
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read_check(write_record(tmp_path, damage(record(result))), [result])
 
 
-def test_page_of_the_always_on_buffer():
-    text = page("aon_buf_x2")
-    assert "It runs from VDD and keeps working while VDDV is off." in text
-    assert "| VDDV | primary_power | passes through |" in text
-    assert "| 100 | 99.98 | % | at least 90 |" in text
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="missing; run make compare-check"):
+        compare.read_check(tmp_path / "check.json", [run("iso_and_x1")])
 
 
-@pytest.mark.parametrize("order", [(0.9, 1.4), (1.4, 0.9)])
-def test_bench_figure_under_a_max_takes_the_largest(tmp_path, order):
-    rows = [f"iso_clamp,tt,{order[0]},mV,extracted", f"iso_clamp,tt vdd=1.1,{order[1]},mV,extracted", "iso_clamp,ss,2.0,mV,extracted"]
-    assert "| 1.4 | 2 | mV | at most 60 |" in page("iso_and_x1", values_file(tmp_path, *rows))
-
-
-@pytest.mark.parametrize("order", [(99.5, 97.0), (97.0, 99.5)])
-def test_bench_figure_over_a_min_takes_the_least(tmp_path, order):
-    rows = [f"aon_swing,tt,{order[0]},%,extracted", f"aon_swing,tt,{order[1]},%,extracted", "aon_swing,ss,98.0,%,extracted"]
-    assert "| 97 | 98 | % | at least 90 |" in page("aon_buf_x2", values_file(tmp_path, *rows))
-
-
-def test_page_names_a_schematic_run(tmp_path):
-    rows = ["aon_swing,tt,100,%,schematic", "aon_swing,ss,100,%,schematic"]
-    assert "bench aon, schematic netlist" in page("aon_buf_x2", values_file(tmp_path, *rows))
-
-
-def test_missing_corner_value_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="no value of row iso_clamp at ss"):
-        page("iso_and_x1", values_file(tmp_path, "iso_clamp,tt,1.0,mV,extracted"))
-
-
-def test_garbled_value_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="has the value"):
-        page("iso_and_x1", values_file(tmp_path, "iso_clamp,tt,1.0 mV,mV,extracted"))
-
-
-def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="run signoff run"):
-        page("iso_and_x1", tmp_path / "absent.csv")
-
-
-def test_empty_values_file_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("")
-    with pytest.raises(datasheet.DatasheetError, match="expected the columns"):
-        page("iso_and_x1", path)
-
-
-def test_command_writes_nothing_on_failure(tmp_path, capsys):
-    target = ROOT / "cells" / "iso_and_x1" / "datasheet.md"
-    before = target.read_text() if target.exists() else None
-    assert datasheet.main(["--values", str(tmp_path / "absent.csv"), "iso_and_x1"]) == 1
-    assert "datasheet:" in capsys.readouterr().err
-    assert (target.read_text() if target.exists() else None) == before
-
-
-@pytest.mark.parametrize("function, level", [("A & !ISO", "low"), ("A | ISO", "high")])
-def test_held_level_follows_the_function(function, level):
-    description = {"name": "iso_x1", "attributes": {"is_isolation_cell": True}, "supplies": {"VDDV": "primary_power", "VSS": "primary_ground"},
-                   "pin": [{"name": "A", "direction": "input", "power": "VDDV"},
-                           {"name": "ISO", "direction": "input", "power": "VDDV", "attributes": {"isolation_cell_enable_pin": True}},
-                           {"name": "Y", "direction": "output", "power": "VDDV", "function": function}]}
-    assert f"Y is held {level}, also with VDDV off." in datasheet.summary(description)
-
-
-def test_output_that_follows_data_under_enable_fails():
-    description = {"name": "bad_x1", "attributes": {"is_isolation_cell": True}, "supplies": {"VDDV": "primary_power"},
-                   "pin": [{"name": "A", "direction": "input"}, {"name": "ISO", "direction": "input", "attributes": {"isolation_cell_enable_pin": True}},
-                           {"name": "Y", "direction": "output", "function": "A & ISO"}]}
-    with pytest.raises(datasheet.DatasheetError, match="does not hold one level"):
-        datasheet.summary(description)
+def test_page_names_its_generator_and_run(tmp_path):
+    results = [run(cell, corner) for cell in ("aon_buf_x2", "iso_and_x1") for corner in ("tt", "ss")]
+    check = compare.read_check(write_record(tmp_path, record(results[2])), results)
+    text = compare.page(results, check, "make compare")
+    assert text.startswith("# Comparison with the kit's cells\n\nGenerated by orc/compare.py (make compare).")
+    assert "made by `make compare` on the tree" in text
+    assert "ISO of iso_and_x1 meets no pin of sg13g2_and2_1." in text
+    assert "| iso_and_x1 | sg13g2_and2_1 | area (um2) |  | 7.258 | 9.072 | 0.80 |  |  |" in text
+    assert "## Known weaknesses\n\niso_and_x1: Y takes longer to rise from A" in text
+    assert "| A to Y | rise | " in text and "+1.00 % |" in text
+    assert "The tables' rise and fall ratios differ by 55 % here" in text
