@@ -94,3 +94,28 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - major
      - tech/template.toml narrows the island to y = 0.39 to 7.17 um, and the scan checks NW.f against the ptap as well as NW.b1 against the kit's reach.
      - tests/test_template_scan.py (the kit scan passes, and a template with the island 5 nm nearer either ptap fails), and signoff drc of aon_buf_x2.
+   * - P-2
+     - On the kit's CoreSite, detailed placement put some aon_buf_x2 on odd rows, flipped, with their VSS rail on a kit VDD line and their Metal1 supply pins touching rails of the other net, and check_placement passed.
+     - blocker
+     - Double-height cells name their own site CoreSite_2h (0.48 by 7.56 um, SYMMETRY Y), written to lef/orc_sites.lef from tech/template.toml and read before the cell LEFs. A block gives it to initialize_floorplan as an additional site.
+     - tests/test_rows.py: the mixed netlist of tests/cases/placement/ placed by OpenROAD with the site has every VSS rail on a VSS line (orc/rows.py), and the same netlist with aon_buf_x2 on CoreSite shows the misplacement.
+   * - P-3
+     - The LEF carried no antenna data, so the router's antenna repair saw no gate on any of our input pins.
+     - major
+     - The LEF writer traces each signal pin's net through the layout and writes ANTENNAGATEAREA and ANTENNADIFFAREA as the kit does.
+     - tests/test_lef.py: a hand count on aon_buf_x2, the gate sums of both CDLs, and the kit's own lines on sg13g2_buf_2 and sg13g2_and2_1.
+   * - P-4
+     - The Liberty had no power_down_function on its outputs, so a power-aware tool could not tell which supply an output dies with.
+     - minor
+     - Every output carries the function of its related power and ground pins, for example "!VDD + VSS" on X of aon_buf_x2.
+     - tests/test_liberty.py and tests/test_characterise.py, and signoff liberty (OpenSTA reads it without a warning).
+   * - P-5
+     - The kit comparison read the kit's Liberty, which is 7 to 9 % slower at fanout 4 than the kit's own cell extracted and simulated on our bench, paired the slowest arcs of two cells whatever their pins, and read buf_2 at 0.001 pF.
+     - major
+     - The peers are extracted and characterised on our bench and compared arc by arc on paired pins at fanout 4 and at the largest load. The kit's Liberty figure stands in a column of its own.
+     - make compare-check (orc/crosscheck.py), a second transient of iso_and_x1 and sg13g2_and2_1 at the largest load, in make test; tests/test_compare.py and tests/test_crosscheck.py.
+   * - P-6
+     - A specify delay edited by hand in a committed Verilog model passed make test, because the model was only regenerated when its Liberty changed and signoff's liberty check asks only that a delay lie within its table's range.
+     - major
+     - The build writes each model to build/verilog/ with its delays taken again from the built Liberty, and signoff compares it with the committed one under [[rebuilt]].
+     - The fault tests/faults/specify_edit.patch, which must fail rebuilt in signoff faults.

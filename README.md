@@ -31,12 +31,16 @@ Two commands are needed, both run from the repository root.
 
 | command | what it does |
 | --- | --- |
-| `make` | sets up pytest, draws the layouts, extracts them, writes LEF, characterises Liberty at tt and ss and fills the Verilog specify blocks |
+| `make` | sets up pytest, draws the layouts, extracts them, writes the LEF of each cell and of the double-height site, characterises Liberty at tt and ss and fills the specify blocks of the Verilog models |
 | `make test` | everything `make` does, then the unit tests and `signoff run signoff/cells.toml` |
 
-Layouts, extracted netlists and freshly built views go to build/ only. The Liberty and LEF files in lib/ and lef/ are committed, and signoff checks that they match the ones just built. After a change that moves them, `make views` copies the built files over the committed ones.
+Layouts, extracted netlists and freshly built views go to build/ only. The Liberty and LEF files in lib/ and lef/ and the Verilog models in cells/NAME/ are committed, and signoff checks that they match the ones just built. A model is rebuilt from the committed one with its specify delays taken again from the built Liberty, so a delay edited by hand fails that check. After a change that moves them, `make views` copies the built files over the committed ones.
 
-`make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read signoff/pending beside its result. `make compare` writes doc/kit_comparison.md from the committed views, and `make datasheets` writes cells/NAME/datasheet.md from them and from the figures of the last signoff run.
+Double-height cells name their own site, CoreSite_2h (0.48 by 7.56 um), whose LEF is lef/orc_sites.lef. A block must read it before the cell LEFs and give it to `initialize_floorplan -additional_sites`, so that the placer puts every double-height cell on a row pair with VSS at both edges. On the kit's CoreSite alone the placer flips some of them onto odd rows, with VSS on a kit VDD line, and `check_placement` does not notice. `python3 -m orc.rows DB.odb` checks that every VSS rail of every instance lies on a VSS line of the rows, and tests/test_rows.py places a small mixed netlist both ways with OpenROAD.
+
+`make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read signoff/pending beside its result. It also runs `make compare-check`, which simulates one ratio of the kit comparison again in a single ngspice transient and fails if it lies more than 5 % from the ratio of the tables.
+
+`make compare` extracts the kit cells named as peers, characterises them on our bench into build/compare/, and writes doc/kit_comparison.md, which compares each of our cells with its peer arc by arc at fanout 4 and at the largest load. `make datasheets` writes cells/NAME/datasheet.md from the committed views, the comparison and the figures of the last signoff run.
 
 ## CI
 
@@ -49,11 +53,12 @@ On 2 cores a whole CI run took 66 s: install 5 s, `make` 16 s (12 s of it charac
 | path | holds |
 | --- | --- |
 | tech/template.toml | the row template |
+| tech/peers/ | descriptions of the kit cells that the comparison characterises beside ours |
 | cells/NAME/ | layout program, CDL, Verilog model, cell description and datasheet of each cell |
-| orc/ | the Python package: Magic writer, LEF writer, characteriser, Liberty writer, Qcrit study, node spacing |
+| orc/ | the Python package: Magic writer, LEF writer, characteriser, Liberty writer, specify generator, row check, kit comparison and its second simulation, datasheet writer |
 | benches/ | the decks of signoff's own benches |
-| blocks/sar_ctrl/ | RTL, bench, flow configuration and Tcl steps of the SAR control block |
-| lib/, lef/ | committed Liberty and LEF |
+| blocks/sar_ctrl/ | RTL, bench, flow configuration and Tcl steps of the SAR control block (not started) |
+| lib/, lef/ | committed Liberty, cell LEF and the site LEF |
 | signoff/ | cells.toml, seu.toml, their locked limits and the pending list |
 | tests/ | unit tests, with tests/cases/ for our inputs, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
 | doc/ | the design review table, the Qcrit study and the comparison with the kit's cells |
