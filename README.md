@@ -46,7 +46,7 @@ Double-height cells name their own site, CoreSite_2h (0.48 by 7.56 um), whose LE
 
 .ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
 
-On 2 cores a whole CI run took 66 s: install 5 s, `make` 16 s (12 s of it characterisation at both corners) and `make test` 45 s. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5efe5e7, with the step times it printed.
+On 2 cores a whole CI run took 162 s: install 9 s, the targets of `make` 32 s (23 s of it characterisation at both corners) and `make test` 121 s, which includes the unit tests (38 s), signoff and the kit peers' characterisation. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 59eebc6, with the step times it printed.
 
 ## Repository
 
