@@ -12,11 +12,12 @@ LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
 CHAR_INPUTS := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/cell.toml) \
 	orc/characterise.py orc/liberty.py orc/spice.py orc/cells.py orc/files.py orc/limits.py signoff/cells.limits.toml
 
-.PHONY: all setup layout extract lef lib models views peers compare-check compare datasheets unit signoff test clean
+.PHONY: all setup layout extract lef lib models block views peers compare-check compare datasheets unit signoff \
+	block-check block-report test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup layout extract lef lib models
+all: setup layout extract lef lib models block
 
 # python packages the tests import
 setup: build/.setup
@@ -53,6 +54,37 @@ build/lib/$(LIB_ss).lib: $(CHAR_INPUTS)
 models: $(CELLS:%=build/verilog/%.v)
 build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIB_tt).lib orc/specify.py
 	$(PYTHON) -m orc.specify --lib build/lib/$(LIB_tt).lib --out-dir build/verilog cells/$*/$*.v
+
+# SAR control block through the stock OpenROAD flow, from the committed views and the built GDS.
+# Any change of an input runs the whole flow again in a clean folder.
+FLOW_HOME ?= /opt/orfs/flow
+SAR_DIR := blocks/sar_ctrl
+SAR_WORK := build/sar_ctrl
+SAR_RESULTS := $(SAR_WORK)/results/ihp-sg13g2/sar_ctrl
+SAR_INPUTS := $(SAR_DIR)/rtl/sar_ctrl.v $(SAR_DIR)/config.mk $(SAR_DIR)/constraint.sdc $(wildcard $(SAR_DIR)/*.tcl) \
+	lib/$(LIB_tt).lib lib/$(LIB_ss).lib lef/$(SITE_LEF) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds)
+ORFS = env -u OMP_NUM_THREADS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/$(SAR_DIR)/config.mk WORK_HOME=$(CURDIR)/$(SAR_WORK) ORC_ROOT=$(CURDIR)
+
+block: $(SAR_RESULTS)/base/6_final.odb $(SAR_RESULTS)/straps/6_final.odb
+$(SAR_RESULTS)/%/6_final.odb: $(SAR_INPUTS)
+	rm -rf $(foreach folder,results logs objects reports,$(SAR_WORK)/$(folder)/ihp-sg13g2/sar_ctrl/$*)
+	$(ORFS) FLOW_VARIANT=$* > $(SAR_WORK)/flow_$*.log 2>&1 || { tail -40 $(SAR_WORK)/flow_$*.log; exit 1; }
+	test -f $(SAR_RESULTS)/$*/6_final.gds
+
+include $(SAR_DIR)/sim.mk
+
+# the block's own checks: gate-level runs, always-on nets, double-height cells under the straps
+block-check: block
+	$(MAKE) --no-print-directory sim-rtl sim-synth sim-routed
+	$(PYTHON) -m orc.always_on $(SAR_RESULTS)/base/6_final.odb
+	$(PYTHON) -m orc.always_on $(SAR_RESULTS)/straps/6_final.odb
+	$(PYTHON) -m orc.block_report --odb $(SAR_RESULTS)/base/6_final.odb --logs $(SAR_WORK)/logs/ihp-sg13g2/sar_ctrl/base --check
+	signoff run signoff/cells.toml -D block=straps --only routed
+
+block-report: block
+	$(PYTHON) -m orc.block_report --odb $(SAR_RESULTS)/base/6_final.odb --logs $(SAR_WORK)/logs/ihp-sg13g2/sar_ctrl/base \
+		--out doc/sar_ctrl.md
 
 # copy the built views over the committed ones
 views: lib lef models
@@ -96,7 +128,7 @@ unit: all
 signoff:
 	signoff run signoff/cells.toml
 
-test: all unit signoff compare-check
+test: all unit block-check signoff compare-check
 
 clean:
 	rm -rf build

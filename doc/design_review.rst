@@ -18,17 +18,17 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - The headers and the aon_buf_x2 that drives them leave no signal output in use. Yosys opt_clean and the flow's eliminate_dead_logic delete them, so the routed block has nothing to drive VDDV.
      - blocker
      - Those instances carry the keep attribute, and set_dont_touch protects them in PRE_FLOORPLAN_TCL.
-     - Issue 3, by signoff routed (every row cell used). The count of headers in the routed database comes with the header work, on signoff/pending.
+     - signoff routed on the SAR control block (every row cell used, all three aon_buf_x2 kept although their outputs are not yet used). The count of headers in the routed database comes with issue 10.
    * - DR-2
      - Our cells are dont_use, so buffer_ports and the repair steps insert kit buffers powered from VDDV on sleep, iso, ret_n and the isolated outputs. In sleep the sleep buffer falls with VDDV, the header turns back on and VDDV hovers, so the clamps let go. The gate-level run cannot see it, because the kit models have no supply pins.
      - blocker
      - DONT_BUFFER_PORTS is set and those nets are dont_touch. Our own always-on net check reads the routed database.
-     - Issue 3, by the always-on net check, with a planted netlist that has a kit buffer on sleep and must fail.
+     - The always-on net check (orc/always_on.py) on both routed variants of the SAR control block in make test, and tests/test_always_on.py, where tests/faults/kit_buffer_on_sleep.patch, iso_pins_on_tielo.patch and output_not_isolated.patch plant faults in copies of a clean netlist that must fail.
    * - DR-3
      - A VDD track reaching across the VDDV line shorts VDD to VDDV under any VDDV strap via stack near the cell centre, and its end came within 0.08 um of a VSS stack pad, below M2.b. With the planned strap pitch, most placements of a double-height cell would hit one.
      - major
      - VDDV runs on the Metal1 rails only, joined by Metal2 straps outside the rows. The VDD stripe runs on the VDDV line, and the track spans y = 2.40 to 5.16 um.
-     - Issue 3, by signoff routed DRC and LVS and by a block test that places a double-height cell under every VSS strap.
+     - signoff routed DRC and LVS on the SAR control block, and on its strap variant, in which blocks/sar_ctrl/under_straps.tcl fixes an aon_buf_x2 under each of the three VSS straps (signoff run -D block=straps --only routed in make test). orc/straps.py confirms on the routed database that each strap's Via1 cuts land on both VSS rails of the cell below it.
    * - DR-4
      - With the island 2.04 um from the side edges, a neighbouring o21ai_1, nor2b_1, dlhq_1 or slgcp_1, whose NWell reaches up to 0.30 um past its side, comes within 1.74 um of the island, under the 1.8 um of NW.b1. The NWell of dlhq_1 also starts 1.595 um above its VSS line, so the island needs a vertical limit as well.
      - major
@@ -43,7 +43,7 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - The Yosys and routed netlists carry no supplies. With USE_POWER_PINS our supply ports float and every output is X, and without it no cell can lose power. Toggling a timing notifier that starts at X changes nothing.
      - major
      - The bench build writes a powered copy of each netlist and fails on any unconnected supply. Notifiers start at 0 and are toggled in sleep.
-     - Issue 3, by a test with one supply left open that must fail to build. The skip-RETN run, which must lose the code, comes with the header work, on signoff/pending.
+     - Issue 10, by a test with one supply left open that must fail to build, and by the skip-RETN run, which must lose the code. Both are on signoff/pending.
    * - DR-7
      - The Qcrit bisection never simulated its end points. A node that never flips came out near the top of the range, and a broken deck that flips at any charge came out near zero and let both margins pass.
      - major
@@ -68,22 +68,22 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - A 0.44 by 0.44 um crossing of track and stripe holds one Via2 cut of about 20 ohm, rated 0.4 mA, below a header whose rush current peaks at 3.6 mA and whose on-resistance is already close to its limit at the slow corner.
      - minor
      - Track and stripe are 0.64 um wide, with two cuts at each crossing. The block reports its in-block switch resistance.
-     - Issue 3 for the block report. Its resistance figure needs the headers and comes with the header work, on signoff/pending.
+     - blocks/sar_ctrl/vdd_cuts.tcl draws the two cuts at every crossing, and doc/sar_ctrl.md counts them. The resistance figure needs the headers and comes with issue 10, on signoff/pending.
    * - R2-1
      - Sleep can start in the middle of a conversion. The state register, an rdffr_x1, still says converting on wake, but the bit pointer in kit flip-flops comes up random, so done never rises or rises with a wrong code. A bench that only sleeps after a finished conversion passes.
      - major
      - Rule for the SAR control block: the bit pointer is built from rdffr_x1 like the rest of the state, and the sleep-wake bench also sleeps after the fifth bit and must finish with the right code.
-     - Issue 4 for the registers. The mid-conversion sleep-wake run comes with the header work, on signoff/pending.
+     - Issue 4 for the registers. The mid-conversion sleep-wake run comes with issue 10, on signoff/pending.
    * - R2-2
      - If a Via2 cut is missed, or a later legalisation moves a double-height cell after its cuts are placed, its VDD track no longer meets the stripe and the latch or header has no supply. The powered netlist is written with VDD on every instance and the always-on net check reads signal nets only, so no planned check would notice.
      - major
      - Rule for the block flow: the cuts go in after the last step that can move a cell, and an own check on the final routed database fails unless every VDD pin of our cells reaches the VDD port through metal and vias without touching VDDV.
-     - Issue 3, by that check, with a planted missing cut that must fail.
+     - Issue 10, by that check, with a planted missing cut that must fail. Until then vdd_cuts.tcl fixes our cells in place before it draws their cuts, and signoff routed LVS fails on an aon_buf_x2 whose VDD pin is cut off.
    * - R2-3
      - The wake sequence gives an order but no wait. If RETN rises while VDDV is still coming up, the VDDV buffers still hold RESET_B near 0 V, so !RESET_B & RETN clears the retained state. The gate-level header model brings VDDV up at once, so simulation cannot show it.
      - major
      - Rule for the retention flip-flop and the block: a minimum time from SLEEP falling to ISO falling and RETN rising, taken from a slow-corner wake run with the block's VDDV load, is stated in the rdffr_x1 datasheet and given to the header model.
-     - Issue 4 for the datasheet's sleep and wake table. The wake run and the header model's delay come with the header work, on signoff/pending.
+     - Issue 4 for the datasheet's sleep and wake table. The wake run and the header model's delay come with issue 10, on signoff/pending.
    * - R2-4
      - In sleep with Q at 1, a strike on the pass-enable node opens the pass gate, and the unpowered master's output PMOS conducts from Q to VDDV at 0 V. Q falls, QB2 flips and cuts the restoring stack, so the delay does not help. With the enable nodes left out of the storage-node list, qcrit.worst_margin_fc can miss this.
      - major
@@ -119,3 +119,55 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - major
      - The build writes each model to build/verilog/ with its delays taken again from the built Liberty, and signoff compares it with the committed one under [[rebuilt]].
      - The fault tests/faults/specify_edit.patch, which must fail rebuilt in signoff faults.
+   * - P-7
+     - The flow's global_connect skips every dont_touch instance (ODB-0383), so all our cells in the SAR control block were left with their supply pins unconnected once PRE_FLOORPLAN_TCL had made them dont_touch.
+     - blocker
+     - blocks/sar_ctrl/pdn.tcl joins the VDD, VDDV and VSS pins of each of our instances to the nets of those names directly, and maps the kit cells' VDD pin to VDDV by the global rule.
+     - signoff routed LVS on the SAR control block (1812 devices match).
+   * - P-8
+     - The flow places filler cells after detailed routing. The router put a Via1 pad 0.035 um inside the edge of an and2_1, and the kit's decap_4 filled the site beside it with Metal1 0.13 um from its own edge, 0.165 um apart, under the 0.18 um of M1.b.
+     - major
+     - The block fills with sg13g2_fill_1 and sg13g2_fill_2 only, which draw nothing but the rails on Metal1. The block loses its decap.
+     - signoff routed DRC on the SAR control block and its strap variant.
+
+A fresh review of the block as built, given only the requirements and the block's files, gave rows B-1 to B-6. B-1, B-2 and B-5 were shown by experiment on copies of the routed results, the others by reading and by measuring the routed databases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B-1
+     - The testbench held iso low, so it still passed with every ISO pin tied to 0, or with done leaving the block without its iso_and_x1.
+     - major
+     - The testbench raises iso for three clocks in the middle of the first conversion and again after done, checks that every output reads 0 meanwhile, and checks that the conversion goes on underneath and ends with its code.
+     - tests/test_sar_bench.py, with tests/faults/sar_iso_tied_low.patch and sar_done_not_isolated.patch, which must fail on the RTL and on a Yosys netlist.
+   * - B-2
+     - The always-on net check judged only nets that touch an always-on port or one of our outputs, so ISO pins fed by a kit tie cell, or an output port driven straight by a kit buffer, passed.
+     - major
+     - Every ISO pin must be driven by an aon_buf_x2 alone whose input is the iso port, and every output port by an iso_and_x1 alone.
+     - tests/test_always_on.py, with iso_pins_on_tielo.patch and output_not_isolated.patch.
+   * - B-3
+     - Nothing places one sw_hdr_x8 on every row pair. With SLEEP as its only signal, global placement would gather the headers near the sleep buffer, and the strap test would move some of them.
+     - major
+     - None yet, because the header does not exist. Issue 10 places the headers by Tcl at fixed positions before global placement and counts them per row pair.
+     - Issue 10, on signoff/pending as orc:block:vddv_pin.
+   * - B-4
+     - The VDDV pin sits on the Metal2 ring, and the flow's IR analysis of VDDV takes it as the source. With the headers in, VDDV must have no pin and the figure would mean nothing.
+     - major
+     - None yet. When the headers come, pdn.tcl gives pins on TopMetal1 and TopMetal2 only, VDDV leaves PWR_NETS_VOLTAGES, and the switch resistance comes from our own run.
+     - Issue 10, on signoff/pending as orc:block:vddv_pin and orc:run:block_switch_ohm.
+   * - B-5
+     - The strap test has exactly as many double-height cells as VSS straps, takes them in name order, and puts none under a VDD strap, so Via2 under the Via3 stack of a VDD strap is never checked by DRC.
+     - minor
+     - None yet: the block has three double-height cells. When rdffr_x1 brings 22 more, the strap test takes one cell of each kind and also fills the VDD strap columns.
+     - Issue 4, by signoff routed on the strap variant. Listed here until then.
+   * - B-6
+     - dont_touch.tcl froze every output net of our cells, so once the registers are rdffr_x1 the resizer could not buffer their Q nets (busy has 8 loads and got a kit buffer in both runs).
+     - minor
+     - Only the X nets of aon_buf_x2, the Y nets of iso_and_x1 and the always-on port nets are dont_touch.
+     - The dont_touch line of the floorplan log, 27 nets.
