@@ -6,7 +6,7 @@ The SAR control block (sar_ctrl) is the 10-bit successive-approximation controll
 
 ## Run
 
-Every figure on this page was made by `make block-report`, which reads the routed database of `make block` (build/sar_ctrl/results/ihp-sg13g2/sar_ctrl/base/6_final.odb), with OpenROAD 26Q2 on commit 708dfcd + uncommitted changes. The tree had changes that were not committed when the figures were made, so that commit alone may not give the same figures. The second measurements at the end come from the flow's logs of the same run, the DEF written beside the database and the block's config.mk.
+Every figure on this page was made by `make block-report`, which reads the routed database of `make block` (build/sar_ctrl/results/ihp-sg13g2/sar_ctrl/base/6_final.odb), with OpenROAD 26Q2 on commit 313fcdf. The second measurements at the end come from the flow's logs of the same run, the DEF written beside the database and the block's config.mk.
 
 ## Floorplan
 
