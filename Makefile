@@ -69,6 +69,7 @@ ORFS = env -u OMP_NUM_THREADS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makef
 block: $(SAR_RESULTS)/base/6_final.odb $(SAR_RESULTS)/straps/6_final.odb
 $(SAR_RESULTS)/%/6_final.odb: $(SAR_INPUTS)
 	rm -rf $(foreach folder,results logs objects reports,$(SAR_WORK)/$(folder)/ihp-sg13g2/sar_ctrl/$*)
+	mkdir -p $(SAR_WORK)
 	$(ORFS) FLOW_VARIANT=$* > $(SAR_WORK)/flow_$*.log 2>&1 || { tail -40 $(SAR_WORK)/flow_$*.log; exit 1; }
 	test -f $(SAR_RESULTS)/$*/6_final.gds
 
