@@ -56,7 +56,7 @@ A second run of the same flow, the strap variant, fixes an aon_buf_x2 under each
 
 .ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
 
-On 2 cores a whole CI run took 162 s: install 9 s, the targets of `make` 32 s (23 s of it characterisation at both corners) and `make test` 121 s, which includes the unit tests (38 s), signoff and the kit peers' characterisation. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 59eebc6, with the step times it printed.
+On 2 cores a whole CI run took 772 s: install 10 s, the targets of `make` 448 s (411 s of it the two flow runs of the SAR control block, 28 s characterisation at both corners) and `make test` 314 s. `make test` holds the unit tests (51 s), the block's gate-level runs and checks, the strap variant's routed check, signoff with its three faults (149 s, most of it the flow run of no_vdd_cuts) and the kit peers' characterisation. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 50deed9, with the step times it printed, well inside the 60-minute limit.
 
 ## Repository
 
