@@ -1,7 +1,6 @@
 """Checks the power intent of a design by its nets: kit cells, control pins and output ports."""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from collections import Counter
@@ -9,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orc import files
+from orc import openroad
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_CONFIG = ROOT / "signoff" / "cells.toml"
@@ -302,31 +302,17 @@ def default_lefs(path=CELLS_CONFIG):
 
 def dump(design, out, top=None, lefs=()):
     """Runs openroad on a database, or on a netlist when TOP is given, and returns the dump."""
-    design, out = Path(design), Path(out)
-    what = "netlist" if top else "database"
+    design = Path(design)
+    if not top:
+        return openroad.dump_db(design, out, DUMP_TCL, AlwaysOnError)
     if not design.is_file():
-        raise AlwaysOnError(f"{design}: {what} not found")
+        raise AlwaysOnError(f"{design}: netlist not found")
     for lef in lefs:
         if not Path(lef).is_file():
             raise AlwaysOnError(f"{lef}: LEF file not found")
-    if top:
-        load = (f"set lefs {{{' '.join('{' + str(Path(lef).resolve()) + '}' for lef in lefs)}}}\n"
-                f"set netlist {{{design.resolve()}}}\nset top {{{top}}}\n" + NETLIST_TCL)
-    else:
-        load = f"read_db {{{design.resolve()}}}\n"
-    script = out.with_suffix(".tcl")
-    script.write_text(load + f"set dump_path {{{out.resolve()}}}\n" + DUMP_TCL)
-    if out.exists():
-        out.unlink()
-    try:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise AlwaysOnError("openroad not found") from None
-    if done.returncode != 0 or not out.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise AlwaysOnError(f"openroad could not dump {design} (exit {done.returncode}): {' | '.join(tail)}")
-    return out.read_text()
+    load = (f"set lefs {{{' '.join('{' + str(Path(lef).resolve()) + '}' for lef in lefs)}}}\n"
+            f"set netlist {{{design.resolve()}}}\nset top {{{top}}}\n" + NETLIST_TCL)
+    return openroad.run_dump(load, DUMP_TCL, design, out, AlwaysOnError)
 
 
 def check(design, ours=None, always_on=ALWAYS_ON_PORTS, top=None, lefs=None, work=None, unisolated=()):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from orc import files
 from orc import template as tpl
+from orc import openroad
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_CONFIG = ROOT / "signoff" / "cells.toml"
@@ -555,22 +556,7 @@ def document(result, odb, version, commit, dirty, checks=None):
 
 def dump(odb, out):
     """Runs openroad on a database and returns the dump."""
-    odb, out = Path(odb), Path(out)
-    if not odb.is_file():
-        raise ReportError(f"{odb}: database not found")
-    script = out.with_suffix(".tcl")
-    script.write_text(f"read_db {{{odb.resolve()}}}\nset dump_path {{{out.resolve()}}}\n" + DUMP_TCL)
-    if out.exists():
-        out.unlink()
-    try:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ReportError("openroad not found") from None
-    if done.returncode != 0 or not out.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise ReportError(f"openroad could not dump {odb} (exit {done.returncode}): {' | '.join(tail)}")
-    return out.read_text()
+    return openroad.dump_db(odb, out, DUMP_TCL, ReportError)
 
 
 def our_cells(path=CELLS_CONFIG):

@@ -1,7 +1,6 @@
 """Row check of a placed design: every VSS rail of every instance lies on a VSS line of the rows."""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -9,6 +8,7 @@ from pathlib import Path
 
 from orc import files
 from orc import template as tpl
+from orc import openroad
 
 ORIENTS = ("R0", "MX", "MY", "R180")
 
@@ -154,22 +154,7 @@ def judge(placement, site):
 
 def dump(odb, out):
     """Runs openroad on a database and writes the dump."""
-    odb, out = Path(odb), Path(out)
-    if not odb.is_file():
-        raise RowError(f"{odb}: database not found")
-    script = out.with_suffix(".tcl")
-    script.write_text(f"read_db {{{odb.resolve()}}}\nset dump_path {{{out.resolve()}}}\n" + DUMP_TCL)
-    if out.exists():
-        out.unlink()
-    try:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RowError("openroad not found") from None
-    if done.returncode != 0 or not out.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise RowError(f"openroad could not dump {odb} (exit {done.returncode}): {' | '.join(tail)}")
-    return out.read_text()
+    return openroad.dump_db(odb, out, DUMP_TCL, RowError)
 
 
 def check(odb, site=None, work=None):

@@ -1,13 +1,13 @@
 """Strap check of a routed block: a double-height cell of ours under every VSS strap, with the strap's via stack landing on its rails."""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from orc import always_on
+from orc import openroad
 
 # Writes the core, the rows' height, our instances and the VSS straps and Via1 cuts of the
 # loaded block. A strap is a TopMetal1 box taller than wide inside the core.
@@ -112,20 +112,7 @@ def judge(grid, ours):
 
 
 def dump(odb, out):
-    odb, out = Path(odb), Path(out)
-    if not odb.is_file():
-        raise StrapError(f"{odb}: database not found")
-    script = out.with_suffix(".tcl")
-    script.write_text(f"read_db {{{odb.resolve()}}}\nset dump_path {{{out.resolve()}}}\n" + DUMP_TCL)
-    try:
-        done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise StrapError("openroad not found") from None
-    if done.returncode != 0 or not out.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise StrapError(f"openroad could not dump {odb} (exit {done.returncode}): {' | '.join(tail)}")
-    return out.read_text()
+    return openroad.dump_db(odb, out, DUMP_TCL, StrapError)
 
 
 def check(odb, ours=None):
