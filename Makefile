@@ -57,7 +57,7 @@ build/verilog/%.v: cells/$$*/$$*.v build/lib/$(LIB_tt).lib orc/specify.py
 
 # SAR control block through the stock OpenROAD flow, from the committed views and the built GDS.
 # Any change of an input runs the whole flow again in a clean folder.
-FLOW_HOME ?= /opt/orfs/flow
+FLOW_HOME ?= $(error FLOW_HOME is not set: the block needs OpenROAD-flow-scripts)
 SAR_DIR := blocks/sar_ctrl
 SAR_WORK := build/sar_ctrl
 SAR_RESULTS := $(SAR_WORK)/results/ihp-sg13g2/sar_ctrl

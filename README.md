@@ -21,7 +21,7 @@ Release 2 adds sw_hdr_x2, sw_hdr_ack_x4, iso_or_x1, rdffr_hard_x1, rdff_x2 and a
 
 ## Tools
 
-The project runs Magic, Netgen, ngspice, KLayout (with its Python module), OpenSTA, Yosys, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (in $FLOW_HOME, by default /opt/orfs/flow) as they are installed on the machine, with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. Python 3 with pytest runs the unit tests.
+The project runs Magic, Netgen, ngspice, KLayout (with its Python module), OpenSTA, Yosys, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (in $FLOW_HOME, which must be set) as they are installed on the machine, with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2. Python 3 with pytest runs the unit tests.
 
 The library is signed off by `signoff`, a command the project needs but does not contain. `signoff run signoff/cells.toml` judges the whole library. Only a run that ends with SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN has failed only on items that stand in signoff/pending, each with its reason, and those rows are the work still open.
 
