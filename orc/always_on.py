@@ -84,13 +84,7 @@ class Result:
 
 def parse(text, where="dump"):
     design = Design()
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise AlwaysOnError(f"{where}:{number}: text after the end line")
+    for number, words, line in openroad.records(text, where, AlwaysOnError):
         kind = words[0]
         if kind == "inst" and len(words) == 3 and words[1] not in design.instances:
             design.instances[words[1]] = words[2]
@@ -101,12 +95,8 @@ def parse(text, where="dump"):
             design.nets[words[1]] = words[2]
         elif kind == "pin" and len(words) == 6 and words[5] in DIRECTIONS:
             design.pins.append(tuple(words[1:]))
-        elif words == ["end"]:
-            ended = True
         else:
             raise AlwaysOnError(f"{where}:{number}: can't read {line.strip()!r}")
-    if not ended:
-        raise AlwaysOnError(f"{where}: no end line, so the dump is cut short")
 
     # cross references
     for name, (_direction, net) in design.ports.items():

@@ -159,13 +159,7 @@ def _box(words):
 
 def parse(text, where="dump"):
     block = Block()
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise ReportError(f"{where}:{number}: text after the end line")
+    for number, words, line in openroad.records(text, where, ReportError):
         kind, count = words[0], len(words)
         try:
             if kind == "dbu" and count == 2 and not block.dbu:
@@ -199,14 +193,10 @@ def parse(text, where="dump"):
                 block.supply_vias.append((words[1], words[2]))
             elif kind == "viadef" and count == 4 and (words[1], words[2]) not in block.cuts:
                 block.cuts[(words[1], words[2])] = int(words[3])
-            elif words == ["end"]:
-                ended = True
             else:
                 raise ValueError
         except ValueError:
             raise ReportError(f"{where}:{number}: can't read {line.strip()!r}") from None
-    if not ended:
-        raise ReportError(f"{where}: no end line, so the dump is cut short")
 
     # what every figure needs
     for name, present in (("database unit", block.dbu > 0), ("die line", block.die), ("core line", block.core),

@@ -29,3 +29,21 @@ def dump_db(odb, out, body, error):
     if not odb.is_file():
         raise error(f"{odb}: database not found")
     return run_dump(f"read_db {{{odb.resolve()}}}\n", body, odb, out, error)
+
+
+def records(text, where, error):
+    """(line number, words, line) of each line of a dump up to its end line. Text after the
+    end line, or no end line at all, raises ERROR when the reading reaches it."""
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if ended:
+            raise error(f"{where}:{number}: text after the end line")
+        if words == ["end"]:
+            ended = True
+            continue
+        yield number, words, line
+    if not ended:
+        raise error(f"{where}: no end line, so the dump is cut short")

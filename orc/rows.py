@@ -64,13 +64,7 @@ class Placement:
 
 def parse(text, where="dump"):
     placement = Placement()
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise RowError(f"{where}:{number}: text after the end line")
+    for number, words, line in openroad.records(text, where, RowError):
         try:
             if words[0] == "dbu" and len(words) == 2:
                 placement.dbu = int(words[1])
@@ -82,14 +76,10 @@ def parse(text, where="dump"):
                 placement.instances.append((name, master, int(x), int(y), orient))
             elif words[0] == "master" and len(words) >= 4:
                 placement.masters[words[1]] = (int(words[2]), int(words[3]), [int(y) for y in words[4:]])
-            elif words == ["end"]:
-                ended = True
             else:
                 raise ValueError
         except ValueError:
             raise RowError(f"{where}:{number}: can't read {line.strip()!r}") from None
-    if not ended:
-        raise RowError(f"{where}: no end line, so the dump is cut short")
     if placement.dbu <= 0:
         raise RowError(f"{where}: no database unit")
     return placement

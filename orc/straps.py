@@ -56,13 +56,8 @@ class Grid:
 
 
 def parse(text, where="dump"):
-    grid, ended = Grid(), False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if ended:
-            raise StrapError(f"{where}:{number}: text after the end line")
+    grid = Grid()
+    for number, words, line in openroad.records(text, where, StrapError):
         try:
             if words[0] == "dbu" and len(words) == 2:
                 grid.dbu = int(words[1])
@@ -74,14 +69,10 @@ def parse(text, where="dump"):
                 grid.instances.append((words[1], words[2], *map(int, words[3:])))
             elif words[0] in ("strap", "via1") and len(words) == 5:
                 (grid.straps if words[0] == "strap" else grid.vias).append(tuple(map(int, words[1:])))
-            elif words == ["end"]:
-                ended = True
             else:
                 raise ValueError
         except ValueError:
             raise StrapError(f"{where}:{number}: can't read {line.strip()!r}") from None
-    if not ended:
-        raise StrapError(f"{where}: no end line, so the dump is cut short")
     if grid.dbu <= 0 or not grid.core or grid.row_height <= 0:
         raise StrapError(f"{where}: no database unit, core or row height")
     return grid
