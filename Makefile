@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := aon_buf_x2 iso_and_x1
+CELLS := aon_buf_x2 iso_and_x1 rdffr_x1
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
@@ -10,10 +10,11 @@ LIB_tt := orc_typ_1p20V_25C
 LIB_ss := orc_slow_1p08V_125C
 LIBS := build/lib/$(LIB_tt).lib build/lib/$(LIB_ss).lib
 CHAR_INPUTS := $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/cell.toml) \
-	orc/characterise.py orc/liberty.py orc/spice.py orc/cells.py orc/files.py orc/limits.py signoff/cells.limits.toml
+	orc/characterise.py orc/sequential.py orc/liberty.py orc/lef.py orc/spice.py orc/cells.py orc/files.py orc/limits.py \
+	signoff/cells.limits.toml
 
-.PHONY: all setup layout extract lef lib models block views peers compare-check compare datasheets unit signoff \
-	block-check block-report test clean
+.PHONY: all setup layout extract lef lib lib-check models block views peers compare-check compare datasheets unit signoff \
+	block-check block-report delay-sweep test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -49,6 +50,17 @@ build/lib/$(LIB_tt).lib: $(CHAR_INPUTS)
 	$(PYTHON) -m orc.characterise --corner tt --jobs $(JOBS) --out $@ $(CELLS)
 build/lib/$(LIB_ss).lib: $(CHAR_INPUTS)
 	$(PYTHON) -m orc.characterise --corner ss --jobs $(JOBS) --out $@ $(CELLS)
+
+# second simulation of the flip-flop's constraints and pulse widths against the built tables
+lib-check: build/char_check/rdffr_x1_tt.json build/char_check/rdffr_x1_ss.json
+build/char_check/rdffr_x1_%.json: build/lib/orc_$$(PROCESS_$$*).lib build/extracted/rdffr_x1.spice cells/rdffr_x1/cell.toml orc/seqcheck.py
+	$(PYTHON) -m orc.seqcheck --corner $* --lib $< --jobs $(JOBS) --out $@ rdffr_x1
+PROCESS_tt := typ_1p20V_25C
+PROCESS_ss := slow_1p08V_125C
+
+# feedback-delay sweep of the retention latch on the schematic, about 16 minutes on 3 jobs; not part of make test
+delay-sweep:
+	$(PYTHON) -m orc.delay_sweep --jobs $(JOBS) --out doc/rdffr_delay_sweep.md
 
 # Verilog models: the committed model with its specify delays filled from the built Liberty
 models: $(CELLS:%=build/verilog/%.v)
@@ -95,12 +107,13 @@ views: lib lef models
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # kit peers, extracted and characterised on our bench
-PEERS := sg13g2_buf_2 sg13g2_and2_1
+PEERS := sg13g2_buf_2 sg13g2_and2_1 sg13g2_dfrbp_1
 PEER_LIBS := build/compare/peers_tt.lib build/compare/peers_ss.lib
 PEER_INPUTS := $(PEERS:%=build/extracted/%.spice) $(PEERS:%=tech/peers/%.toml) \
-	orc/characterise.py orc/liberty.py orc/spice.py orc/cells.py orc/files.py orc/limits.py signoff/cells.limits.toml
+	orc/characterise.py orc/sequential.py orc/liberty.py orc/lef.py orc/spice.py orc/cells.py orc/files.py orc/limits.py \
+	signoff/cells.limits.toml
 COMPARE_INPUTS := $(PEER_LIBS) lib/$(LIB_tt).lib lib/$(LIB_ss).lib $(CELLS:%=lef/%.lef) $(CELLS:%=cells/%/cell.toml) \
-	orc/compare.py orc/specify.py orc/lef.py
+	$(PEERS:%=tech/peers/%.toml) orc/compare.py orc/specify.py orc/lef.py
 
 $(PEERS:%=build/extracted/%.spice): build/extracted/%.spice: signoff/cells.toml
 	signoff extract signoff/cells.toml $*
@@ -111,15 +124,17 @@ build/compare/peers_%.lib: $(PEER_INPUTS)
 		--netlist 'build/extracted/{cell}.spice' --lef '$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef' \
 		--work build/compare/char $(PEERS)
 
-# second simulation of one ratio of the comparison
+# second simulation of one ratio of the comparison, for a gate and for the flip-flop
 compare-check: $(COMPARE_INPUTS) $(CELLS:%=build/extracted/%.spice) orc/crosscheck.py
 	$(PYTHON) -m orc.crosscheck --corner tt --point 'largest load' --out build/compare/check.json iso_and_x1
+	$(PYTHON) -m orc.crosscheck --corner tt --point 'largest load' --out build/compare/check_rdffr_x1.json rdffr_x1
 
 compare: compare-check
-	$(PYTHON) -m orc.compare --out doc/kit_comparison.md $(CELLS)
+	$(PYTHON) -m orc.compare --out doc/kit_comparison.md --check build/compare/check.json \
+		--check build/compare/check_rdffr_x1.json $(CELLS)
 
 # needs the figures of a finished signoff run
-datasheets: $(COMPARE_INPUTS)
+datasheets: $(COMPARE_INPUTS) signoff/pending orc/datasheet.py
 	$(PYTHON) -m orc.datasheet $(CELLS)
 
 # the tests read the built layouts and views
@@ -129,7 +144,7 @@ unit: all
 signoff:
 	signoff run signoff/cells.toml
 
-test: all unit block-check signoff compare-check
+test: all unit lib-check block-check signoff compare-check
 
 clean:
 	rm -rf build

@@ -10,10 +10,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from orc import cells, lef, liberty
+from orc import cells, lef, liberty, sequential
 from orc.liberty import LOADS, SLEWS, SLEW_HIGH_PCT, SLEW_LOW_PCT
 from orc.spice import (Run, SpiceError, deck_header, load_corner, number, read_subckt,
-                       run_all)
+                       run_one)
 
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
 
@@ -43,6 +43,8 @@ class CellSpec:
     pins: list
     attributes: dict
     drive: float
+    sequential: dict = None
+    left_out: dict = field(default_factory=dict)
 
     def pin(self, name):
         for pin in self.pins:
@@ -61,6 +63,32 @@ class CellSpec:
     @property
     def power(self):
         return [name for name, kind in self.supplies.items() if kind.endswith("_power")]
+
+    @property
+    def ports(self):
+        """Every netlist port: supplies, pins and the outputs that the description leaves out."""
+        return [*self.supplies, *(pin["name"] for pin in self.pins), *self.left_out]
+
+    def port_name(self, port):
+        for name in self.ports:
+            if name.lower() == port.lower():
+                return name
+        return None
+
+    def check_ports(self, subckt):
+        found = {port.lower() for port in subckt.ports}
+        wanted = {name.lower() for name in self.supplies}
+        wanted |= {pin["name"].lower() for pin in self.pins}
+        if found != wanted | {name.lower() for name in self.left_out}:
+            left = f" and left_out {sorted(self.left_out)}" if self.left_out else ""
+            raise CharacteriseError(
+                f"{self.name}: netlist ports {sorted(found)} differ from the cell "
+                f"description's {sorted(wanted)}{left}")
+
+    def left_out_loads(self, copy):
+        """Each left-out output of instance COPY on its own net with the grid's least load."""
+        return [f"co{copy}_{name.lower()} {node(copy, name)} 0 {number(LOADS[0] * 1e-12)}"
+                for name in self.left_out]
 
     def ground_of(self, pin):
         if "ground" in pin:
@@ -88,8 +116,45 @@ def load_cell(path):
                                     f"{pin.get('direction')!r}")
         if pin.get("power") not in supplies:
             raise CharacteriseError(f"{path}: pin {pin['name']} has no power in [supplies]")
+    table = data.get("sequential")
+    if table is not None and not isinstance(table, dict):
+        raise CharacteriseError(f"{path}: [sequential] must be a table")
     return CellSpec(name, dict(supplies), pins, dict(data.get("attributes", {})),
-                    float(data.get("drive", drive_of(name))))
+                    float(data.get("drive", drive_of(name))), table,
+                    left_out_of(path, data, supplies, pins))
+
+
+def left_out_of(path, data, supplies, pins):
+    """{port: reason} of the outputs that a description leaves out."""
+    left = data.get("left_out", {})
+    if not isinstance(left, dict):
+        raise CharacteriseError(f"{path}: left_out must be a table of port = reason")
+    described = {name.lower() for name in supplies} | {pin["name"].lower() for pin in pins}
+    for port, reason in left.items():
+        if not isinstance(reason, str) or not reason.strip():
+            raise CharacteriseError(f"{path}: left_out gives {port} no reason")
+        if port.lower() in described:
+            raise CharacteriseError(f"{path}: {port} is both described and left out")
+    return dict(left)
+
+
+def check_left_out(path, spec):
+    """A port left out of the description gets only a load, so it must be an output."""
+    if not spec.left_out:
+        return
+    try:
+        directions = lef.pin_directions(path, spec.name)
+    except lef.LefError as error:
+        raise CharacteriseError(str(error)) from None
+    directions = {pin.lower(): direction for pin, direction in directions.items()}
+    for port in spec.left_out:
+        direction = directions.get(port.lower())
+        if direction is None:
+            raise CharacteriseError(f"{spec.name}: left_out names {port}, which {path} does "
+                                    f"not have")
+        if direction != "OUTPUT":
+            raise CharacteriseError(f"{spec.name}: left_out names {port}, which {path} gives as "
+                                    f"{direction}, not OUTPUT")
 
 
 def read_area(path, name):
@@ -283,13 +348,7 @@ class Plan:
     quiet: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        ports = {port.lower() for port in self.subckt.ports}
-        wanted = {name.lower() for name in self.spec.supplies}
-        wanted |= {pin["name"].lower() for pin in self.spec.pins}
-        if ports != wanted:
-            raise CharacteriseError(
-                f"{self.spec.name}: netlist ports {sorted(ports)} differ from the cell "
-                f"description's {sorted(wanted)}")
+        self.spec.check_ports(self.subckt)
         self.arcs = combinational_arcs(self.spec)
         self.loads = [LOADS[0]] + [load * self.spec.drive for load in LOADS[1:]]
         self.states = list(itertools.product((False, True), repeat=len(self.spec.inputs)))
@@ -314,6 +373,7 @@ class Plan:
                 nodes.append(node(copy, name))
                 lines.append(f"vp{copy}_{name.lower()} {node(copy, name)} 0 {number(vdd)}")
         lines.append(f"x{copy} {' '.join(nodes)} {self.subckt.name}")
+        lines += self.spec.left_out_loads(copy)
         for name, level in fixed.items():
             volts = number(vdd if level else 0)
             lines.append(f"vs{copy}_{name.lower()} {node(copy, name)} 0 {volts}")
@@ -324,10 +384,10 @@ class Plan:
         return {name: fixed.get(name, False) for name in self.spec.inputs}
 
     def port_name(self, port):
-        for name in [*self.spec.supplies, *(pin["name"] for pin in self.spec.pins)]:
-            if name.lower() == port.lower():
-                return name
-        raise CharacteriseError(f"{self.spec.name}: port {port} unknown")
+        name = self.spec.port_name(port)
+        if name is None:
+            raise CharacteriseError(f"{self.spec.name}: port {port} unknown")
+        return name
 
     def transient(self, index):
         slew = SLEWS[index]
@@ -418,6 +478,10 @@ class Plan:
 
     def runs(self):
         return [self.transient(index) for index in range(len(SLEWS))] + [self.leakage()]
+
+    def tasks(self):
+        return [sequential.Task(run.name, lambda results, run=run: run_one(run))
+                for run in self.runs()]
 
     # assembly
 
@@ -567,12 +631,17 @@ def characterise(cells, corner, jobs, out, cell_path, netlist_path, lef_path, wo
             raise CharacteriseError(f"{path(cell_path, name)}: describes {spec.name}")
         subckt = read_subckt(path(netlist_path, name), name)
         area = read_area(path(lef_path, name), name)
-        plans.append(Plan(spec, subckt, corner, Path(work) / corner.name / name, area))
+        kind = sequential.SequentialPlan if spec.sequential is not None else Plan
+        plans.append(kind(spec, subckt, corner, Path(work) / corner.name / name, area))
+        check_left_out(path(lef_path, name), spec)
 
-    runs = [run for plan in plans for run in plan.runs()]
+    tasks = {plan.spec.name: plan.tasks() for plan in plans}
     started = time.monotonic()
-    results = run_all(runs, jobs)
+    results = sequential.run_tasks([task for found in tasks.values() for task in found], jobs)
     seconds = time.monotonic() - started
+    # a search's runs are known only once it has finished
+    count = sum(plan.run_count.count if isinstance(plan, sequential.SequentialPlan)
+                else len(tasks[plan.spec.name]) for plan in plans)
 
     cells_out = [plan.assemble(results) for plan in plans]
     voltages = {}
@@ -581,7 +650,7 @@ def characterise(cells, corner, jobs, out, cell_path, netlist_path, lef_path, wo
             voltages[name] = corner.vdd if kind.endswith("_power") else 0.0
     library = liberty.Library(library_name(corner), corner.vdd, corner.temp, voltages, cells_out)
     liberty.write(library, out)
-    return len(runs), seconds
+    return count, seconds
 
 
 def main(argv=None):
@@ -602,7 +671,8 @@ def main(argv=None):
         corner = load_corner(args.limits, args.corner)
         count, seconds = characterise(args.cells, corner, args.jobs, out, args.cell_toml,
                                       args.netlist, args.lef, args.work)
-    except (CharacteriseError, SpiceError, KeyError, ValueError, OSError) as error:
+    except (CharacteriseError, sequential.SequentialError, SpiceError, KeyError, ValueError,
+            OSError) as error:
         if out.exists():
             out.unlink()
         print(f"characterise: error: {error}", file=sys.stderr)

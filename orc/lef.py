@@ -21,8 +21,8 @@ class LefError(Exception):
     pass
 
 
-def macro_size(path, macro):
-    """(width, height) in um of a macro's SIZE in a LEF file."""
+def macro_block(path, macro):
+    """The text between a macro's MACRO and END lines in a LEF file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -30,10 +30,27 @@ def macro_size(path, macro):
     block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text)
     if not block:
         raise LefError(f"{path}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1], re.M)
+    return block[1]
+
+
+def macro_size(path, macro):
+    """(width, height) in um of a macro's SIZE in a LEF file."""
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro_block(path, macro), re.M)
     if not size:
         raise LefError(f"{path}: MACRO {macro} has no SIZE")
     return float(size[1]), float(size[2])
+
+
+def pin_directions(path, macro):
+    """{pin: DIRECTION} of a macro's pins in a LEF file."""
+    found = {}
+    for pin, body in re.findall(r"(?ms)^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$",
+                                macro_block(path, macro)):
+        direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", body, re.M)
+        if not direction:
+            raise LefError(f"{path}: pin {pin} of MACRO {macro} has no DIRECTION")
+        found[pin] = direction[1].upper()
+    return found
 
 
 # cell description

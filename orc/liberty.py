@@ -10,8 +10,15 @@ from orc import files
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
+# constraint grids of sequential cells, a subset of the slews: the first, middle and last
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[6])
+
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+WIDTH_TEMPLATE = "width_3"
+PASSIVE_TEMPLATE = "passive_energy_7"
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
@@ -25,10 +32,14 @@ class Table:
     values: list
 
     def check(self, label):
-        if len(self.values) != len(self.index_1):
+        if not self.index_2:
+            if len(self.values) != 1 or len(self.values[0]) != len(self.index_1):
+                raise ValueError(f"{label}: a one-axis table needs one row of "
+                                 f"{len(self.index_1)} values")
+        elif len(self.values) != len(self.index_1):
             raise ValueError(f"{label}: {len(self.values)} rows for {len(self.index_1)} slews")
         for row in self.values:
-            if len(row) != len(self.index_2):
+            if self.index_2 and len(row) != len(self.index_2):
                 raise ValueError(f"{label}: a row of {len(row)} for {len(self.index_2)} loads")
             for value in row:
                 if not math.isfinite(value):
@@ -46,10 +57,23 @@ class Timing:
 
 @dataclass
 class Power:
+    """Internal energy. A pin's own (hidden) energy has no related pin, and its tables run over
+    its own slew alone."""
     related_pin: str
     related_pg_pin: str
     tables: dict
     when: str = ""
+
+
+@dataclass
+class Flop:
+    """The ff group: state variables and the functions that move them."""
+    state: str
+    inverse: str
+    clocked_on: str
+    next_state: str
+    clear: str = ""
+    power_down_function: str = ""
 
 
 @dataclass
@@ -76,6 +100,7 @@ class Cell:
     pins: list
     leakage: list
     attributes: dict = field(default_factory=dict)
+    flop: Flop = None
 
 
 @dataclass
@@ -188,6 +213,31 @@ def header(out, library):
     out.line(f"index_2 ({quoted(LOADS)});")
     out.close()
 
+    # only a library with a sequential cell carries these, so other libraries stay as they were
+    if any(cell.flop for cell in library.cells):
+        out.open(f"lu_table_template ({CONSTRAINT_TEMPLATE})")
+        out.line("variable_1 : constrained_pin_transition;")
+        out.line("variable_2 : related_pin_transition;")
+        out.line(f"index_1 ({quoted(CONSTRAINT_SLEWS)});")
+        out.line(f"index_2 ({quoted(CONSTRAINT_SLEWS)});")
+        out.close()
+        out.open(f"lu_table_template ({WIDTH_TEMPLATE})")
+        out.line("variable_1 : constrained_pin_transition;")
+        out.line(f"index_1 ({quoted(CONSTRAINT_SLEWS)});")
+        out.close()
+        out.open(f"power_lut_template ({PASSIVE_TEMPLATE})")
+        out.line("variable_1 : input_transition_time;")
+        out.line(f"index_1 ({quoted(SLEWS)});")
+        out.close()
+
+
+def template_of(kind, table):
+    if kind in CONSTRAINT_KINDS:
+        return CONSTRAINT_TEMPLATE if table.index_2 else WIDTH_TEMPLATE
+    if kind.endswith("_power"):
+        return POWER_TEMPLATE if table.index_2 else PASSIVE_TEMPLATE
+    return DELAY_TEMPLATE
+
 
 def pin_group(out, pin):
     out.open(f"pin ({pin.name})")
@@ -215,27 +265,42 @@ def pin_group(out, pin):
     for timing in pin.timing:
         out.open("timing ()")
         out.line(f'related_pin : "{timing.related_pin}";')
-        out.line(f"timing_sense : {timing.sense};")
+        if timing.sense:
+            out.line(f"timing_sense : {timing.sense};")
         out.line(f"timing_type : {timing.timing_type};")
         if timing.when:
             out.line(f'when : "{timing.when}";')
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                     *CONSTRAINT_KINDS):
             if kind in timing.tables:
                 timing.tables[kind].check(f"{pin.name}/{timing.related_pin}/{kind}")
-                out.table(kind, DELAY_TEMPLATE, timing.tables[kind])
+                out.table(kind, template_of(kind, timing.tables[kind]), timing.tables[kind])
         out.close()
 
     for power in pin.power:
         out.open("internal_power ()")
-        out.line(f'related_pin : "{power.related_pin}";')
+        if power.related_pin:
+            out.line(f'related_pin : "{power.related_pin}";')
         out.line(f"related_pg_pin : {power.related_pg_pin};")
         if power.when:
             out.line(f'when : "{power.when}";')
         for kind in ("rise_power", "fall_power"):
             if kind in power.tables:
-                power.tables[kind].check(f"{pin.name}/{power.related_pin}/{kind}")
-                out.table(kind, POWER_TEMPLATE, power.tables[kind])
+                label = f"{pin.name}/{power.related_pin or pin.name}/{kind}"
+                power.tables[kind].check(label)
+                out.table(kind, template_of(kind, power.tables[kind]), power.tables[kind])
         out.close()
+    out.close()
+
+
+def flop_group(out, flop):
+    out.open(f"ff ({flop.state}, {flop.inverse})")
+    out.line(f'clocked_on : "{flop.clocked_on}";')
+    out.line(f'next_state : "{flop.next_state}";')
+    if flop.clear:
+        out.line(f'clear : "{flop.clear}";')
+    if flop.power_down_function:
+        out.line(f'power_down_function : "{flop.power_down_function}";')
     out.close()
 
 
@@ -257,6 +322,8 @@ def cell_group(out, cell):
         out.line(f"voltage_name : {name};")
         out.line(f"pg_type : {pg_type};")
         out.close()
+    if cell.flop:
+        flop_group(out, cell.flop)
     for pin in cell.pins:
         pin_group(out, pin)
     out.close()

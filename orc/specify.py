@@ -11,13 +11,19 @@ from orc import files
 TARGET_SLEW_NS = 0.1
 TARGET_LOAD_PF = 0.02
 
-SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
+SLEW_VARIABLES = {"input_net_transition", "input_transition_time", "constrained_pin_transition",
+                  "related_pin_transition"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 BEGIN = "// begin delays from Liberty, written by orc/specify.py"
 END = "// end delays from Liberty"
-ARC = re.compile(r"^(?P<indent>\s*)\(\s*(?P<related>\w+)\s*(?P<sense>[+-]?)=>\s*(?P<pin>\w+)\s*\)\s*=\s*\([^()]*\)\s*;\s*(//.*)?$")
+ARC = re.compile(r"^(?P<indent>\s*)\(\s*(?P<related>\w+)\s*(?P<sense>[+-]?)=>\s*(?P<pin>\w+)\s*\)\s*=\s*"
+                 r"(?P<values>\([^()]*\)|[^();]+?)\s*;\s*(//.*)?$")
+CHECK = re.compile(r"^(?P<indent>\s*)\$(?P<kind>setuphold|recrem|width)\s*\((?P<args>[^;]*)\)\s*;\s*(//.*)?$")
+EDGE = re.compile(r"^(?P<edge>posedge|negedge)\s+(?P<pin>\w+)$")
+# Liberty timing types that a model must check, by the Verilog check that does it
+CHECK_TYPES = {"setuphold": ("setup", "hold"), "recrem": ("recovery", "removal")}
 
 
 class LibertyError(Exception):
@@ -298,6 +304,97 @@ def delay_text(value, low, high):
     return text if low <= float(text) <= high and float(text) > 0 else repr(value)
 
 
+def limit_text(value, low, high):
+    """A timing-check limit to 0.1 ps, of either sign, or exactly where rounding would leave
+    the tables' range."""
+    text = f"{value:.4f}"
+    return text if low <= float(text) <= high else repr(value)
+
+
+def constraint(library, cell, pin, related, timing_type, kinds):
+    """(limit in ns, low and high of its tables in ns, slew text) of a timing check: the larger
+    of the KINDS (rise_constraint, fall_constraint) at the grid point nearest the target slew."""
+    where = f"{cell.name} {timing_type} of {pin} against {related}"
+    found = cell.get("pin", pin)
+    groups = [group for group in (found.all("timing") if found else [])
+              if group.attrs.get("related_pin") == related and group.attrs.get("timing_type") == timing_type]
+    if len(groups) != 1:
+        raise LibertyError(f"{where}: {len(groups)} timing groups in {library.name}, not one")
+    time = unit(library, "time_unit", "s") / 1e-9
+    best = None
+    for kind in kinds:
+        tables = groups[0].all(kind)
+        if not tables:
+            continue
+        found = table(library, tables[0], f"{where} {kind}")
+        indices, _, _ = nearest_point(library, found)
+        slews = [index[at] * time for (_, index), at in zip(found.axes, indices)]
+        value = found.entry(indices) * time
+        if best is None or value > best[0]:
+            best = (value, found.low() * time, found.high() * time, slews)
+    if best is None:
+        raise LibertyError(f"{where}: no {' or '.join(kinds)} table")
+    return best
+
+
+def edge_of(text, path):
+    match = EDGE.match(text.strip())
+    if not match:
+        raise LibertyError(f"{path}: expected 'posedge PIN' or 'negedge PIN', found {text.strip()!r}")
+    return match["edge"], match["pin"]
+
+
+def check_line(library, cell, match, path):
+    """(filled line, [(timing type, pin, related)] it covers) of one timing-check line."""
+    kind, args = match["kind"], [arg.strip() for arg in match["args"].split(",")]
+    wanted = {"setuphold": 4, "recrem": 4, "width": 2}[kind]
+    if len(args) != wanted:
+        raise LibertyError(f"{path}: ${kind} takes {wanted} arguments, found {len(args)}")
+    if kind == "width":
+        edge, pin = edge_of(args[0], path)
+        value, low, high, slews = constraint(library, cell, pin, pin, "min_pulse_width",
+                                             ["rise_constraint" if edge == "posedge" else "fall_constraint"])
+        text = f"${kind}({edge} {pin}, {limit_text(value, low, high)});"
+        return text, slews, [("min_pulse_width", pin, pin, edge)]
+    if kind == "setuphold":
+        (edge, related), pin = edge_of(args[0], path), args[1]
+        kinds, constrained = ["rise_constraint", "fall_constraint"], pin
+        if not re.fullmatch(r"\w+", pin):
+            raise LibertyError(f"{path}: $setuphold data {pin!r} must be a plain pin")
+    else:
+        (pin_edge, pin), (edge, related) = edge_of(args[0], path), edge_of(args[1], path)
+        kinds, constrained = ["rise_constraint" if pin_edge == "posedge" else "fall_constraint"], args[0]
+    suffix = "rising" if edge == "posedge" else "falling"
+    first, second = CHECK_TYPES[kind]
+    values, covered, points = [], [], []
+    for name in (first, second):
+        value, low, high, slews = constraint(library, cell, pin, related, f"{name}_{suffix}", kinds)
+        values.append(limit_text(value, low, high))
+        covered.append((f"{name}_{suffix}", pin, related, None))
+        points.append(slews)
+    if kind == "setuphold":
+        text = f"${kind}({edge} {related}, {constrained}, {values[0]}, {values[1]});"
+    else:
+        text = f"${kind}({constrained}, {edge} {related}, {values[0]}, {values[1]});"
+    return text, points[0], covered
+
+
+def constraint_groups(cell):
+    """[(timing type, pin, related, edge)] of every constraint group that a model must check."""
+    found = []
+    for pin in cell.all("pin"):
+        for group in pin.all("timing"):
+            kind = group.attrs.get("timing_type", "")
+            related = group.attrs.get("related_pin", "")
+            if kind == "min_pulse_width":
+                for table_kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if group.all(table_kind):
+                        found.append((kind, pin.name, pin.name, edge))
+            elif kind.split("_")[0] in ("setup", "hold", "recovery", "removal"):
+                found.append((kind, pin.name, related, None))
+    return found
+
+
 # Verilog specify blocks
 
 def module_name(text, path):
@@ -318,25 +415,48 @@ def fill(text, library, path="model"):
         raise LibertyError(f"{path}: expected one '{BEGIN}' and one '{END}' after it")
     begin, end = begins[0], ends[0]
 
-    written, seen = [], []
+    written, seen, checked = [], [], []
     for line in lines[begin + 1:end]:
         if not line.strip() or line.strip().startswith("// from "):
             continue
         match = ARC.match(line)
+        check = CHECK.match(line)
+        if check:
+            text, slews, covered = check_line(library, cell, check, path)
+            point = " and ".join(f"{slew:.4g} ns" for slew in slews)
+            written.append(f"{check['indent']}{text}  // {point}")
+            checked += covered
+            continue
         if not match:
             raise LibertyError(f"{path}: cannot read the delay line {line.strip()!r}")
         related, pin = match["related"], match["pin"]
-        rise = arc_delay(library, cell, related, pin, "rise")
-        fall = arc_delay(library, cell, related, pin, "fall")
-        points = sorted({f"{slew:.4g} ns, {load:.4g} pF" for _, _, _, slew, load in (rise, fall)})
         arrow = f"{match['sense']}=>"
-        written.append(f"{match['indent']}({related} {arrow} {pin}) = ({delay_text(*rise[:3])}, {delay_text(*fall[:3])});"
+        if match["values"].startswith("("):
+            rise = arc_delay(library, cell, related, pin, "rise")
+            fall = arc_delay(library, cell, related, pin, "fall")
+            points = sorted({f"{slew:.4g} ns, {load:.4g} pF" for _, _, _, slew, load in (rise, fall)})
+            values = f"({delay_text(*rise[:3])}, {delay_text(*fall[:3])})"
+        else:
+            edges = [edge for edge in ("rise", "fall")
+                     if any(group.all(f"cell_{edge}") for group in timing_groups(cell, related, pin))]
+            if len(edges) != 1:
+                raise LibertyError(f"{path}: ({related} => {pin}) has one delay, but Liberty has "
+                                   f"{' and '.join(f'cell_{edge}' for edge in edges) or 'no table'}")
+            only = arc_delay(library, cell, related, pin, edges[0])
+            points = [f"{only[3]:.4g} ns, {only[4]:.4g} pF"]
+            values = delay_text(*only[:3])
+        written.append(f"{match['indent']}({related} {arrow} {pin}) = {values};"
                        f"  // {' and '.join(points)}")
         seen.append((related, pin))
     if not seen:
         raise LibertyError(f"{path}: no delay lines between the markers")
     if missing := [arc for arc in arcs(cell) if arc not in seen]:
         raise LibertyError(f"{path}: Liberty has arcs the model lacks: " + ", ".join(f"({a} => {b})" for a, b in missing))
+    covered = {(kind, pin, related, edge) for kind, pin, related, edge in checked}
+    if missing := [group for group in constraint_groups(cell) if group not in covered]:
+        raise LibertyError(f"{path}: Liberty has checks the model lacks: "
+                           + ", ".join(f"{kind} of {pin} against {related}" + (f" ({edge})" if edge else "")
+                                       for kind, pin, related, edge in missing))
     indent = re.match(r"\s*", lines[begin])[0]
     header = f"{indent}// from {library.name}, at the grid point nearest {TARGET_SLEW_NS} ns and {TARGET_LOAD_PF} pF"
     return "\n".join(lines[:begin + 1] + [header] + written + lines[end:])

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import statistics
 import subprocess
 from pathlib import Path
@@ -21,10 +22,10 @@ KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1
 VDD = 1.2
 
 
-def run_main(tmp_path, cells, netlist, cell_toml, lef, out=None, corner="tt"):
+def run_main(tmp_path, cells, netlist, cell_toml, lef, out=None, corner="tt", jobs=4):
     out = out or tmp_path / "out.lib"
     code = characterise.main([
-        "--corner", corner, "--jobs", "4", "--out", str(out), "--limits", str(LIMITS),
+        "--corner", corner, "--jobs", str(jobs), "--out", str(out), "--limits", str(LIMITS),
         "--cell-toml", cell_toml, "--netlist", netlist, "--lef", lef,
         "--work", str(tmp_path / "char"), *cells])
     return code, out
@@ -305,6 +306,107 @@ def test_failures_write_no_liberty(tmp_path, capsys, name, message):
     assert code != 0
     assert not out.exists()
     assert not list(tmp_path.glob("*.part"))
+    assert message in capsys.readouterr().err
+
+
+# outputs that a description leaves out
+
+PAIR = CASES / "char_rc_pair"
+
+
+def pair_main(tmp_path, cell_toml=None, lef=None, out=None):
+    return run_main(tmp_path, ["char_rc_pair"], str(PAIR / "{cell}.spice"),
+                    str(cell_toml or PAIR / "cell.toml"), str(lef or PAIR / "{cell}.lef"), out,
+                    jobs=2)
+
+
+@pytest.fixture(scope="module")
+def pair_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    code, out = pair_main(folder)
+    assert code == 0
+    return folder, out
+
+
+def test_a_left_out_output_has_its_own_net_and_the_least_load_in_every_deck(pair_library):
+    folder, _ = pair_library
+    decks = sorted((folder / "char" / "tt" / "char_rc_pair").glob("*/deck.sp"))
+    assert len(decks) == len(SLEWS) + 1
+    for deck in decks:
+        lines = deck.read_text().splitlines()
+        copies = [line.split() for line in lines if line.startswith("x")]
+        assert copies
+        for words in copies:
+            copy = words[0][1:]
+            assert words[1:6] == [f"k{copy}_a", f"k{copy}_x", f"k{copy}_xb", f"k{copy}_vdd", "0"]
+            assert f"co{copy}_xb k{copy}_xb 0 1e-15" in lines, deck
+        assert not [line for line in lines if line.startswith(".meas") and "_xb" in line]
+
+
+def test_a_left_out_output_gets_no_pin_and_no_arc(pair_library):
+    _, out = pair_library
+    cell = cell_of(out, "char_rc_pair")
+    assert [pin.args[0] for pin in cell.find("pin")] == ["A", "X"]
+    assert "XB" not in out.read_text()
+    read_by_tools(out, ["char_rc_pair"])
+
+
+def test_the_least_load_on_a_left_out_output_by_hand(pair_library):
+    # XB's CCCS draws XB's current from VDD, and only X's own load is taken off the arc's
+    # energy, so a rising edge costs 1 fF on XB times VDD squared and a falling edge returns
+    # the charge of both loads.
+    _, out = pair_library
+    found = tables(cell_of(out, "char_rc_pair"), "X", "A", "internal_power")
+    for row, column in ((0, 0), (3, 5)):
+        assert found["rise_power"][row][column] == pytest.approx(LOADS[0] * VDD * VDD, rel=0.02)
+        assert found["fall_power"][row][column] == pytest.approx(
+            -(LOADS[column] + LOADS[0]) * VDD * VDD, rel=0.01)
+
+
+def test_a_left_out_output_leaves_the_described_arc_alone(pair_library, rc_library):
+    _, out = pair_library
+    pair = tables(cell_of(out, "char_rc_pair"), "X", "A")
+    single = tables(cell_of(rc_library, "char_rc_buf"), "X", "A")
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert pair[kind] == single[kind], kind
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "netlist ports ['a', 'vdd', 'vss', 'x', 'xb'] differ from the cell description's"),
+    ('left_out = ["XB"]', "left_out must be a table of port = reason"),
+    ('left_out = { XB = " " }', "left_out gives XB no reason"),
+    ("left_out = { XB = 1 }", "left_out gives XB no reason"),
+    ('left_out = { XB = "x", X = "y" }', "X is both described and left out"),
+    ('left_out = { XC = "x" }', "and left_out ['XC']"),
+    ('left_out = { XB = "x", XC = "y" }', "and left_out ['XB', 'XC']"),
+])
+def test_a_missing_or_garbled_left_out_fails(tmp_path, capsys, text, message):
+    description = tmp_path / "cell.toml"
+    original = (PAIR / "cell.toml").read_text()
+    assert original.count("\nleft_out = ") == 1
+    description.write_text(re.sub(r"\nleft_out = .*\n", f"\n{text}\n", original))
+    out = tmp_path / "out.lib"
+    code, _ = pair_main(tmp_path, description, out=out)
+    assert code != 0
+    assert not out.exists()
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (("PIN XB\n    DIRECTION OUTPUT", "PIN XB\n    DIRECTION INPUT"), "gives as INPUT, not OUTPUT"),
+    (("PIN XB\n    DIRECTION OUTPUT", "PIN XB\n    DIRECTION INOUT"), "gives as INOUT, not OUTPUT"),
+    (("  PIN XB\n    DIRECTION OUTPUT ;\n  END XB\n", ""), "char_rc_pair.lef does not have"),
+    (("PIN XB\n    DIRECTION OUTPUT ;\n", "PIN XB\n"), "pin XB of MACRO char_rc_pair has no DIRECTION"),
+])
+def test_only_an_output_can_be_left_out(tmp_path, capsys, change, message):
+    lef = tmp_path / "char_rc_pair.lef"
+    text = (PAIR / "char_rc_pair.lef").read_text()
+    assert change[0] in text
+    lef.write_text(text.replace(*change))
+    out = tmp_path / "out.lib"
+    code, _ = pair_main(tmp_path, lef=lef, out=out)
+    assert code != 0
+    assert not out.exists()
     assert message in capsys.readouterr().err
 
 

@@ -222,3 +222,63 @@ def test_filled_delays_by_edge(tmp_path):
 
 def test_zero_delay_fails(tmp_path, capsys):
     assert_fails_untouched(tmp_path, capsys, "cell_rise is 0 ns", lib_variant(tmp_path, "0.08110", "0.00000"))
+
+
+# a flip-flop: single-edge paths and timing checks
+
+SEQ_LIB = CASES / "model_seq_typ.lib"
+SEQ_MODEL = ROOT / "cells" / "rdffr_x1" / "rdffr_x1.v"
+
+
+def filled_flop(tmp_path, edit=None):
+    path = tmp_path / "rdffr_x1.v"
+    shutil.copy(SEQ_MODEL, path)
+    if edit:
+        path.write_text(edit(path.read_text()))
+    return path
+
+
+def test_flip_flop_paths_and_checks_come_from_their_tables(tmp_path):
+    path = filled_flop(tmp_path)
+    assert run(SEQ_LIB, path) == 0
+    text = path.read_text()
+    for line in ("(CLK => Q) = (0.3110, 0.2890);", "(RESET_B +=> Q) = 0.3410;", "(RETN -=> Q) = 0.3710;",
+                 # the larger of the rise and fall constraints, at the fastest slews
+                 "$setuphold(posedge CLK, D, 0.0125, 0.0042);",
+                 "$recrem(posedge RESET_B, posedge CLK, -0.0215, 0.0225);",
+                 "$width(posedge CLK, 0.1524);", "$width(negedge CLK, 0.0691);", "$width(negedge RESET_B, 0.1844);"):
+        assert line in text, line
+
+
+@pytest.mark.parametrize("line", ["$width(negedge CLK", "$recrem(", "$setuphold("])
+def test_a_check_missing_from_the_model_fails(tmp_path, capsys, line):
+    def drop(text):
+        return re.sub(rf"\n\s*{re.escape(line)}[^\n]*", "", text)
+    path = filled_flop(tmp_path, drop)
+    before = path.read_text()
+    assert run(SEQ_LIB, path) == 1
+    assert "Liberty has checks the model lacks" in capsys.readouterr().err
+    assert path.read_text() == before
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (r"\(CLK => Q\) = \([^;]*;", "(CLK => Q) = 0.1;", "has one delay, but Liberty has cell_rise and cell_fall"),
+    (r"\(RESET_B \+=> Q\) = [^;]*;", "(RESET_B +=> Q) = (0.1, 0.1);", "no cell_rise table"),
+    (r"\$width\(posedge CLK, [^;]*;", "$width(posedge CLK);", "$width takes 2 arguments"),
+    (r"\$recrem\(posedge RESET_B, [^;]*;", "$recrem(RESET_B, posedge CLK, 0.0, 0.0);", "expected 'posedge PIN'"),
+    (r"\$setuphold\(posedge CLK, D, [^;]*;", "$setuphold(posedge CLK, RETN, 0.0, 0.0);", "0 timing groups")])
+def test_a_check_or_path_that_does_not_fit_liberty_fails(tmp_path, capsys, old, new, says):
+    def edit(text):
+        changed = re.sub(old, lambda match: new, text, count=1)
+        assert changed != text, old
+        return changed
+    path = filled_flop(tmp_path, edit)
+    before = path.read_text()
+    assert run(SEQ_LIB, path) == 1
+    assert says in capsys.readouterr().err
+    assert path.read_text() == before
+
+
+def test_limits_keep_their_sign_and_stay_in_range():
+    assert specify.limit_text(-0.02150, -0.313, 0.29) == "-0.0215"
+    assert specify.limit_text(0.245625, 0.245625, 0.86) == "0.245625"
