@@ -9,6 +9,7 @@ from pathlib import Path
 from orc import compare, files
 from orc.characterise import MAX_STEP_NS, CharacteriseError, combinational_arcs, edge_window, load_cell, time_step
 from orc.liberty import LOADS, SLEW_HIGH_PCT, SLEW_LOW_PCT
+from orc.liberty import SLEWS as LIBERTY_SLEWS
 from orc.spice import SpiceError, deck_header, load_corner, number, read_subckt, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,17 @@ TOLERANCE = 0.05
 
 # an output has switched once it is within 10 % of its rail
 SETTLED = 0.1
+
+# A flip-flop is brought into its states through its pins: the clear empties it, the first clock
+# edge loads a 1 and the second a 0. The side pins take the fastest slew of the grid.
+CLEAR_RELEASE_NS = 0.2
+CLOCK_START_NS = 1.0
+DATA_GAP_NS = 1.0
+SIDE_SLEW_NS = LIBERTY_SLEWS[0]
+
+# Each flip-flop's own delays and energy are held to its tables too, because a factor common to
+# both cells, such as a misread unit, leaves every ratio alone.
+ABSOLUTE_TOLERANCE = 0.05
 
 
 class CheckError(Exception):
@@ -131,6 +143,109 @@ def figures(measured, copy, spec, vdd):
     return delays, energy * 1e15
 
 
+# flip-flops
+
+def pwl_text(points, vdd):
+    """pwl() of [(ns, level 0 or 1)] corners."""
+    return "pwl(" + " ".join(f"{number(time * 1e-9)} {number(vdd * level)}" for time, level in points) + ")"
+
+
+def clocked_timeline(point, window):
+    """({name: ns} of the clocked deck's edges, {edge: ramp in ns}): each clock rise opens a window in which only the output moves."""
+    share = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100
+    ramps = {"rise": point.slews["rise"] / share, "fall": point.slews["fall"] / share, "side": SIDE_SLEW_NS / share}
+    times = {"release": CLEAR_RELEASE_NS, "first": CLOCK_START_NS}
+    times["clock_fall"] = times["first"] + window
+    times["data"] = times["clock_fall"] + ramps["fall"] + DATA_GAP_NS
+    times["second"] = times["data"] + ramps["side"] + DATA_GAP_NS
+    times["stop"] = times["second"] + window + FIRST_EDGE_NS
+    return times, ramps
+
+
+def clocked_instance(copy, spec, subckt, output, times, ramps, load_pf, vdd, open_pins=()):
+    """Deck lines of one flip-flop with its supplies, its pins driven through a clear, a 1 and a 0, and its load."""
+    try:
+        roles = compare.flop_pins(spec.sequential, f"{spec.name} [sequential]")
+    except compare.CompareError as error:
+        raise CheckError(str(error)) from None
+    clock, data = roles["clocked_on"][0], roles["next_state"][0]
+    clear = roles.get("clear")
+    if clear is None:
+        raise CheckError(f"{spec.name}: the check empties the flip-flop through its clear, and [sequential] gives none")
+    fixed = {pin: not active for key, (pin, active) in roles.items() if key in ("preset", "retain")}
+    if extra := set(spec.inputs) - {clock, data, clear[0], *fixed}:
+        raise CheckError(f"{spec.name}: inputs {', '.join(sorted(extra))} have no role in [sequential]")
+
+    lines, nodes = [], []
+    names = {name.lower(): name for name in [*spec.supplies, *(item["name"] for item in spec.pins), *open_pins]}
+    for port in subckt.ports:
+        name = names.get(port.lower())
+        if name is None:
+            raise CheckError(f"{spec.name}: netlist port {port} is not in the cell description")
+        kind = spec.supplies.get(name)
+        if kind is not None and kind.endswith("_ground"):
+            nodes.append("0")
+            continue
+        nodes.append(node(copy, name))
+        if kind is not None:
+            lines.append(f"vp{copy}_{name.lower()} {node(copy, name)} 0 {number(vdd)}")
+        elif name in open_pins:
+            lines.append(f"co{copy}_{name.lower()} {node(copy, name)} 0 {number(LOADS[0] * 1e-12)}")
+    lines.append(f"x{copy} {' '.join(nodes)} {subckt.name}")
+
+    first, second, fall = times["first"], times["second"], times["clock_fall"]
+    clock_points = [(0, 0), (first, 0), (first + ramps["rise"], 1), (fall, 1), (fall + ramps["fall"], 0),
+                    (second, 0), (second + ramps["rise"], 1)]
+    active = 1 if clear[1] else 0
+    waves = {clock: clock_points,
+             data: [(0, 1), (times["data"], 1), (times["data"] + ramps["side"], 0)],
+             clear[0]: [(0, active), (times["release"], active), (times["release"] + ramps["side"], 1 - active)]}
+    for name, points in waves.items():
+        lines.append(f"vs{copy}_{name.lower()} {node(copy, name)} 0 {pwl_text(points, vdd)}")
+    for name, level in fixed.items():
+        lines.append(f"vs{copy}_{name.lower()} {node(copy, name)} 0 {number(vdd if level else 0)}")
+    lines.append(f"vl{copy} {node(copy, output)} {node(copy, 'load')} 0")
+    lines.append(f"cl{copy} {node(copy, 'load')} 0 {number(load_pf * 1e-12)}")
+    return lines, clock
+
+
+def clocked_deck(cells, corner, point, related_pins, open_pins=((), ())):
+    """(deck text, measure names) of both flip-flops on one transient, each clocked from a clear to 1 and then to 0.
+
+    The rise window opens at the first clock edge and the fall window at the second; each ends before the next
+    edge of any pin."""
+    vdd, ns = corner.vdd, 1e-9
+    window = max(edge_window(point.slews["rise"], point.load_pf, spec.drive)[1] for spec, _ in cells)
+    times, ramps = clocked_timeline(point, window)
+    step = time_step(min(ramps.values()))
+    stop = math.ceil(times["stop"] / step) * step
+
+    lines = deck_header(f"kit comparison check, {cells[0][0].name} and {cells[1][0].name} clocked at {point.name}, "
+                        f"corner {corner.name}", corner)
+    for _, subckt in cells:
+        lines += subckt.text.splitlines()
+    measures, names = [], []
+    for copy, ((spec, subckt), (related, pin), opened) in enumerate(zip(cells, related_pins, open_pins)):
+        body, clock = clocked_instance(copy, spec, subckt, pin, times, ramps, point.load_pf, vdd, opened)
+        if clock != related:
+            raise CheckError(f"{spec.name}: the checked arc runs from {related}, not from the clock {clock}")
+        lines += body
+        for edge, start in (("rise", times["first"]), ("fall", times["second"])):
+            begin, end = start * ns, (start + window) * ns
+            tag = f"{copy}{edge[0]}"
+            measures += [f".meas tran d{tag} trig v({node(copy, related)}) val={number(vdd / 2)} td={number(begin)} rise=1 "
+                         f"targ v({node(copy, pin)}) val={number(vdd / 2)} td={number(begin)} {edge}=1",
+                         f".meas tran v{tag} find v({node(copy, pin)}) at={number(end)}",
+                         f".meas tran c{tag} integ i(vl{copy}) from={number(begin)} to={number(end)}"]
+            names += [f"d{tag}", f"v{tag}", f"c{tag}"]
+            for supply in spec.power:
+                measures.append(f".meas tran e{tag}_{supply.lower()} integ i(vp{copy}_{supply.lower()}) "
+                                f"from={number(begin)} to={number(end)}")
+                names.append(f"e{tag}_{supply.lower()}")
+    lines += [f".tran {number(step * ns)} {number(stop * ns)} 0 {number(MAX_STEP_NS * ns)}", *measures, ".end"]
+    return "\n".join(lines), names
+
+
 # the judgement
 
 def judge(simulated, tabled, tolerance=TOLERANCE):
@@ -152,6 +267,18 @@ def judge(simulated, tabled, tolerance=TOLERANCE):
     return problems
 
 
+def judge_values(cell, pairs, tolerance=ABSOLUTE_TOLERANCE):
+    """[problem] of each figure of one cell, {figure: (simulated, table)}, that lies more than tolerance from its table."""
+    problems = []
+    for key, (simulated, tabled) in pairs.items():
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (simulated, tabled)):
+            problems.append(f"{cell} {key}: values {[simulated, tabled]} are not both positive numbers")
+        elif abs(simulated / tabled - 1) > tolerance:
+            problems.append(f"{cell} {key}: simulated {simulated:.4g}, table {tabled:.4g}, "
+                            f"{(simulated / tabled - 1) * 100:+.1f} % against a tolerance of {tolerance * 100:g} %")
+    return problems
+
+
 def check(name, corner_name, point_name, root=ROOT, folder=None, netlist=NETLIST, loaded=None, **sources):
     """The check's record: the point, both cells' simulated and table figures, and whether each ratio held."""
     root = Path(root)
@@ -168,7 +295,10 @@ def check(name, corner_name, point_name, root=ROOT, folder=None, netlist=NETLIST
         raise CheckError(f"no point {point_name!r}; the points are {', '.join(compare.POINTS)}")
     at, point = point[0]
     rows = [row for row in result["delays"] if row["point"] == at]
-    arc, peer_arc = rows[0]["arc"], rows[0]["peer_arc"]
+    both = [row for row in rows if sum(other["arc"] == row["arc"] for other in rows) == len(compare.EDGES)]
+    if not both:
+        raise CheckError(f"{name}: no arc with both output edges to check")
+    arc, peer_arc = both[0]["arc"], both[0]["peer_arc"]
     rows = {row["edge"]: row for row in rows if row["arc"] == arc}
     energy_row = [row for row in result["energies"] if row["point"] == at and row["arc"] == arc][0]
 
@@ -180,7 +310,13 @@ def check(name, corner_name, point_name, root=ROOT, folder=None, netlist=NETLIST
         except (CharacteriseError, SpiceError) as error:
             raise CheckError(str(error)) from None
         cells.append((spec, subckt))
-    text, names = deck(cells, corner, point, [arc, peer_arc])
+    clocked = [spec.sequential is not None for spec, _ in cells]
+    if clocked[0] != clocked[1]:
+        raise CheckError(f"{name} and {result['peer']}: only one of them is a flip-flop")
+    if clocked[0]:
+        text, names = clocked_deck(cells, corner, point, [arc, peer_arc], [(), tuple(result["peer_left_out"])])
+    else:
+        text, names = deck(cells, corner, point, [arc, peer_arc])
     try:
         measured = run_deck(f"check {name}", Path(folder or root / FOLDER), "check", text, names)
     except SpiceError as error:
@@ -193,12 +329,18 @@ def check(name, corner_name, point_name, root=ROOT, folder=None, netlist=NETLIST
     tabled = {edge: (rows[edge]["ours"], rows[edge]["bench"]) for edge in compare.EDGES}
     tabled["energy"] = (energy_row["ours"], energy_row["bench"])
     problems = judge(simulated, tabled)
+    absolute = {}
+    if clocked[0]:
+        for side, (spec, _) in enumerate(cells):
+            absolute[spec.name] = {key: {"simulated": simulated[key][side], "table": tabled[key][side]} for key in simulated}
+            problems += judge_values(spec.name, {key: (simulated[key][side], tabled[key][side]) for key in simulated})
     return {"cell": name, "peer": result["peer"], "corner": corner_name, "point": point.name, "arc": list(arc),
             "peer_arc": list(peer_arc), "load_pf": point.load_pf, "slews": point.slews, "tolerance": TOLERANCE,
             "edges": {edge: {"ours_ns": simulated[edge][0], "peer_ns": simulated[edge][1],
                              "table_ours_ns": tabled[edge][0], "table_peer_ns": tabled[edge][1]} for edge in compare.EDGES},
             "energy": {"ours_fj": our_energy, "peer_fj": peer_energy,
                        "table_ours_fj": tabled["energy"][0], "table_peer_fj": tabled["energy"][1]},
+            **({"absolute": absolute, "absolute_tolerance": ABSOLUTE_TOLERANCE} if clocked[0] else {}),
             "problems": problems, "passed": not problems}
 
 
@@ -222,6 +364,9 @@ def main(argv=None):
     energy = record["energy"]
     print(f"crosscheck: {record['cell']} against {record['peer']}, energy: simulated "
           f"{energy['ours_fj'] / energy['peer_fj']:.3f}, tables {energy['table_ours_fj'] / energy['table_peer_fj']:.3f}")
+    for cell, found in record.get("absolute", {}).items():
+        for figure, values in found.items():
+            print(f"crosscheck: {cell} {figure}: simulated {values['simulated']:.4g}, table {values['table']:.4g}")
     if record["problems"]:
         for problem in record["problems"]:
             print(f"crosscheck: {problem}", file=sys.stderr)

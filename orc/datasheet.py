@@ -11,10 +11,14 @@ from orc.specify import LibertyError, arcs, find_cell, unit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff") / "cells.toml"
+PENDING = Path("signoff") / "pending"
 VALUES = Path("build") / "signoff" / "cells" / "spec" / "values.csv"
 CHARACTERISE = "make lib (orc/characterise.py)"
 LEF = "make lef (orc/lef.py)"
 ROWS = {1: "one row", 2: "two rows"}
+PHASES = ("sleep", "wake")
+SEQUENCE_KEYS = {"phase", "change", "does", "why", "pending"}
+LEVELS = {True: "high", False: "low"}
 
 
 class DatasheetError(Exception):
@@ -80,6 +84,23 @@ def read_values(path):
     return rows
 
 
+def pending_rows(root=ROOT, path=PENDING):
+    """{row: reason} of the pending list."""
+    try:
+        text = (root / path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}: line {number} gives row {key} no reason")
+        found[key] = reason.strip()
+    return found
+
+
 def worst(values, spec, corner):
     """(value, netlist) of the row at the corner that lies nearest its limit: the largest under a max, the least over a min."""
     found = [row for row in values if row["row"] == spec["name"] and row["where"].split()[:1] == [corner]]
@@ -131,18 +152,75 @@ def summary(description):
         level = "low" if held.pop() == 0 else "high"
         lines.append(f"{name} is an isolation cell. While {enable[0]} is high, {outputs[0]['name']} is held {level}, "
                      f"also with {' and '.join(primary)} off.")
+    if "sequential" in description:
+        roles = flop_roles(description)
+        state = [pin["name"] for pin in outputs if pin.get("function") == roles["state"]]
+        if len(state) != 1:
+            raise DatasheetError(f"{name}: no single output has the function {roles['state']}")
+        words = [f"{name} is a flip-flop. {state[0]} takes {roles['next_state'][0]} at each rising edge of {roles['clocked_on'][0]}"]
+        if "clear" in roles:
+            words.append(f"and is cleared while {roles['clear'][0]} is {LEVELS[roles['clear'][1]]}")
+        if "preset" in roles:
+            words.append(f"and is set while {roles['preset'][0]} is {LEVELS[roles['preset'][1]]}")
+        text = ", ".join(words) + "."
+        if "retain" in roles:
+            pin, active = roles["retain"]
+            text += f" {pin} is the retention pin, active {LEVELS[active]}."
+        lines.append(text)
+    hand = description.get("datasheet", {})
+    if not isinstance(hand, dict) or not isinstance(hand.get("summary", ""), str):
+        raise DatasheetError(f"cells/{name}/cell.toml: [datasheet] must be a table whose summary is text")
+    if hand.get("summary", "").strip():
+        lines.append(hand["summary"].strip())
     return " ".join(lines)
 
 
-def liberty_rows(library, cell, point):
-    """[(figure, value, unit)] of every arc of ours read from one corner's Liberty at a point."""
+def flop_roles(description):
+    """{key: (pin, active level)} of the [sequential] table and its state variable under 'state'."""
+    try:
+        roles = compare.flop_pins(description["sequential"], f"cells/{description['name']}/cell.toml [sequential]")
+    except compare.CompareError as error:
+        raise DatasheetError(str(error)) from None
+    state = description["sequential"].get("state", ["IQ", "IQN"])
+    if not isinstance(state, list) or len(state) != 2 or not all(isinstance(item, str) for item in state):
+        raise DatasheetError(f"cells/{description['name']}/cell.toml [sequential]: state must name two variables")
+    return dict(roles, state=state[0])
+
+
+ROLE_WORDS = {"clocked_on": "clock, rising edge", "next_state": "data", "clear": "asynchronous clear", "preset": "asynchronous set",
+              "retain": "retention"}
+
+
+def pin_roles(description):
+    """{pin: its role in words} of a flip-flop's inputs; empty for other cells."""
+    if "sequential" not in description:
+        return {}
+    found = {}
+    for key, value in flop_roles(description).items():
+        if key in ROLE_WORDS:
+            pin, active = value
+            found[pin] = ROLE_WORDS[key] + (f", active {LEVELS[active]}" if key in ("clear", "preset", "retain") else "")
+    return found
+
+
+def liberty_rows(library, cell, point, description=None):
+    """[(figure, value, unit)] of every arc, timing check and clock energy of ours read from one corner's Liberty at a point."""
     rows = []
     found = arcs(cell)
     for related, pin in found:
-        for edge in compare.EDGES:
+        for edge in compare.edge_map(cell, related, pin):
             rows.append((f"delay {related} to {pin}, output {edge}", compare.delay(library, cell, related, pin, edge, point), "ns"))
+    for check in compare.timing_checks(cell):
+        rows.append((compare.check_name(check), compare.timing_check(library, cell, check, point), "ns"))
     for related, pin in found:
-        rows.append((f"switching energy {related} to {pin}, rise plus fall", compare.energy(library, cell, related, pin, point), "fJ"))
+        made = " plus ".join(compare.edge_map(cell, related, pin))
+        rows.append((f"switching energy {related} to {pin}, {made}", compare.energy(library, cell, related, pin, point), "fJ"))
+    held = compare.held_states(description or {}, cell.name)
+    if held:
+        clock, states = held
+        value = max(compare.clock_energy(library, cell, clock, compare.liberty_levels(cell, levels, state), point)
+                    for state, levels in states.items())
+        rows.append((f"clock energy, {clock} rise plus fall with the state held", value, "fJ"))
     rows.append(("leakage (cell_leakage_power)", compare.leakage(library, cell), "pW"))
     return rows
 
@@ -156,6 +234,37 @@ def capacitances(library, cell):
                 raise DatasheetError(f"{cell.name} pin {pin.name} has no capacitance")
             found[pin.name] = float(pin.attrs["capacitance"]) * scale
     return found
+
+
+def sequence_rows(description, root=ROOT):
+    """[(phase, change, time, does, why)] of the [[sequence]] steps in a cell's description, in order."""
+    where = f"cells/{description['name']}/cell.toml [[sequence]]"
+    steps = description.get("sequence", [])
+    if not isinstance(steps, list):
+        raise DatasheetError(f"{where} is no list of tables")
+    pending = pending_rows(root) if any(isinstance(step, dict) and "pending" in step for step in steps) else {}
+    rows, phases = [], []
+    for number, step in enumerate(steps, 1):
+        if not isinstance(step, dict):
+            raise DatasheetError(f"{where}: step {number} is no table")
+        if unknown := set(step) - SEQUENCE_KEYS:
+            raise DatasheetError(f"{where}: step {number} has the unknown keys {', '.join(sorted(unknown))}")
+        if step.get("phase") not in PHASES:
+            raise DatasheetError(f"{where}: step {number} has phase {step.get('phase')!r}, not sleep or wake")
+        for key in ("change", "does", "why"):
+            if not isinstance(step.get(key), str) or not step[key].strip():
+                raise DatasheetError(f"{where}: step {number} has no {key}")
+        time = ""
+        if "pending" in step:
+            if step["pending"] not in pending:
+                raise DatasheetError(f"{where}: step {number} waits for pending row {step['pending']}, which is no longer "
+                                     "on the pending list; give the measured time instead")
+            time = f"not yet measured, pending row {step['pending']}"
+        phases.append(step["phase"])
+        rows.append((step["phase"], step["change"].strip(), time, step["does"].strip(), step["why"].strip()))
+    if phases and (phases != sorted(phases, key=PHASES.index) or set(phases) != set(PHASES)):
+        raise DatasheetError(f"{where}: the sleep steps must come first and the wake steps after them")
+    return rows
 
 
 def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=None, kit_libs=None, lef=None, peer_lef=None):
@@ -173,13 +282,18 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=
     libs = libs or {corner: compare.our_liberty(corners[corner], root) for corner in order}
     lef = lef or root / "lef" / f"{name}.lef"
     values = read_values(values_path or root / VALUES)
+    steps = sequence_rows(description, root)
+    hand = description.get("datasheet", {})
+    if not isinstance(hand, dict):
+        raise DatasheetError(f"cells/{name}/cell.toml: [datasheet] is no table")
 
     try:
         comparisons = {corner: compare.compare(name, corners[corner], root, loaded, our_lib=libs[corner], our_lef=lef,
                                                peer_lib=(peer_libs or {}).get(corner), kit_lib=(kit_libs or {}).get(corner),
                                                peer_lef=peer_lef) for corner in order}
         found = {corner: find_cell(loaded(libs[corner]), name) for corner in order}
-        figures = {corner: liberty_rows(loaded(libs[corner]), found[corner], comparisons[corner]["points"][0]) for corner in order}
+        figures = {corner: liberty_rows(loaded(libs[corner]), found[corner], comparisons[corner]["points"][0], description)
+                   for corner in order}
         capacitance = capacitances(loaded(libs["tt"]), found["tt"])
         known = compare.weaknesses([comparisons[corner] for corner in order])
     except LibertyError as error:
@@ -187,7 +301,10 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=
     if [row[0] for row in figures["tt"]] != [row[0] for row in figures["ss"]]:
         raise DatasheetError(f"{name}: the arcs of tt and ss differ")
     width, height = compare.lef_size(lef, name)
-    peer = comparisons["tt"]["peer"]
+    result = comparisons["tt"]
+    peer = result["peer"]
+    roles = pin_roles(description)
+    checked = bool(result["checks"])
 
     lines = [f"Generated by orc/datasheet.py from cells/{name}/cell.toml, lib/, lef/, the kit comparison and the sign-off run. "
              "Edit those, not this page.", ""]
@@ -201,21 +318,27 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=
     lines += ["## Pins", "", "| pin | direction | supply | function | capacitance at tt (fF) |", "| --- | --- | --- | --- | --- |"]
     for pin in description.get("pin", []):
         value = number(capacitance[pin["name"]]) if pin["name"] in capacitance else ""
-        lines.append(f"| {pin['name']} | {pin['direction']} | {pin.get('power', '')} | {pin.get('function', '')} | {value} |")
+        function = pin.get("function") or roles.get(pin["name"], "")
+        lines.append(f"| {pin['name']} | {pin['direction']} | {pin.get('power', '')} | {function} | {value} |")
     lines += [""]
 
-    lines += ["## Supplies", "", "| supply | Liberty pg_type | feeds |", "| --- | --- | --- |"]
+    inside = hand.get("feeds", {})
+    if not isinstance(inside, dict) or not set(inside) <= set(description.get("supplies", {})):
+        raise DatasheetError(f"cells/{name}/cell.toml: [datasheet] feeds must map supplies of the cell to text")
+    header = "| supply | Liberty pg_type | feeds |" + (" inside the cell |" if inside else "")
+    lines += ["## Supplies", "", header, "| --- | --- | --- |" + (" --- |" if inside else "")]
     for supply, kind in description.get("supplies", {}).items():
         fed = [pin["name"] for pin in description.get("pin", []) if pin.get("power") == supply]
         feeds = ", ".join(fed) if fed else "ground of every pin" if kind.endswith("ground") else "passes through"
-        lines.append(f"| {supply} | {kind} | {feeds} |")
+        lines.append(f"| {supply} | {kind} | {feeds} |" + (f" {inside.get(supply, '')} |" if inside else ""))
     lines += [""]
 
     conditions = ", and corner ".join(f"{corner} is {corners[corner]['vdd']:g} V and {corners[corner]['temp']:g} C with {corners[corner]['process']} devices"
                                       for corner in order)
     lines += ["## Figures", "", f"Corner {conditions}. "
               f"Delays and energies are read from Liberty at fanout 4, whose load and input slews at each corner are given under Against {peer}. "
-              "A bench figure is the worst of its runs at that corner.", "",
+              + (f"{compare.CHECK_WORDS} {compare.CLOCK_WORDS} " if checked else "")
+              + "A bench figure is the worst of its runs at that corner.", "",
               "| figure | tt | ss | unit | limit | made by |", "| --- | --- | --- | --- | --- | --- |"]
     for (words, typical, unit_name), (_, slow, _) in zip(figures["tt"], figures["ss"]):
         lines.append(f"| {words} | {number(typical)} | {number(slow)} | {unit_name} |  | {CHARACTERISE} |")
@@ -228,16 +351,26 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=
     lines.append(f"| area, at every corner | {number(width * height)} |  | um2 |  | {LEF} |")
     lines += [""]
 
-    result = comparisons["tt"]
+    if steps:
+        lines += ["## Sleep and wake", "",
+                  "Sleep is entered with the sleep steps below, in order, and left with the wake steps, in order.", "",
+                  "| step | change | minimum time | what it does | why |", "| --- | --- | --- | --- | --- |"]
+        for number_, (phase, change, time, does, why) in enumerate(steps, 1):
+            lines.append(f"| {number_}, {phase} | {change} | {time} | {does} | {why} |")
+        lines += [""]
+
     paired = ", ".join(f"{ours} meets {theirs}" for ours, theirs in result["pins"].items())
     lines += [f"## Against {peer}", "",
               f"{peer} is the nearest cell of sg13g2_stdcell. Both cells are extracted and characterised on one bench, "
               "as the Points section of Comparison with the kit's cells describes, and are read arc by arc at two points. "
               "Fanout 4 is the capacitance of four inputs of sg13g2_inv_1 for each unit of drive, and the largest load is the last of the grid. "
               f"At each load the input slews are those that {peer} passes on when it drives a copy of itself. "
-              f"Pin {paired}."]
+              + (f"{compare.CHAIN_WORDS} " if result["clocked"] else "")
+              + f"Pin {paired}."]
     for pin, reason in result["left_out"].items():
         lines[-1] += f" {pin} meets no pin of {peer}. {reason.strip()}"
+    for pin, reason in result["peer_left_out"].items():
+        lines[-1] += f" {pin} of {peer} is left out of its description on our bench. {reason.strip()}"
     lines += ["", "| corner | point | load (pF) | rising input slew (ns) | falling input slew (ns) |", "| --- | --- | --- | --- | --- |"]
     for corner in order:
         for point in comparisons[corner]["points"]:
@@ -250,14 +383,28 @@ def render(name, root=ROOT, values_path=None, loaded=None, libs=None, peer_libs=
             lines.append(f"| delay {compare.arc_name(row['arc'])}, output {row['edge']} (ns) | {corner} | {comparison['points'][row['point']].name} "
                          f"| {number(row['ours'])} | {number(row['bench'])} | {row['ours'] / row['bench']:.2f} | {number(row['kit'])} |")
         for row in comparison["energies"]:
-            lines.append(f"| switching energy {compare.arc_name(row['arc'])}, rise plus fall (fJ) | {corner} "
+            lines.append(f"| switching energy {compare.arc_name(row['arc'])}, {' plus '.join(row['edges'])} (fJ) | {corner} "
                          f"| {comparison['points'][row['point']].name} | {number(row['ours'])} | {number(row['bench'])} "
                          f"| {row['ours'] / row['bench']:.2f} | {number(row['kit'])} |")
+        for row in comparison["clock"]:
+            lines.append(f"| clock energy, {compare.clock_name(row)} (fJ) | {corner} | {comparison['points'][row['point']].name} "
+                         f"| {number(row['ours'])} | {number(row['bench'])} | {row['ours'] / row['bench']:.2f} | {number(row['kit'])} |")
         leaks = comparison["leakage"]
         lines.append(f"| leakage (pW) | {corner} |  | {number(leaks['ours'])} | {number(leaks['bench'])} "
                      f"| {leaks['ours'] / leaks['bench']:.2f} | {number(leaks['kit'])} |")
     area = result["area"]
     lines += [f"| area (um2) |  |  | {number(area['ours'])} | {number(area['peer'])} | {area['ours'] / area['peer']:.2f} |  |", ""]
+
+    if checked:
+        lines += ["A timing check can be negative, so the two cells are set apart by their difference.", "",
+                  f"| timing check | corner | point | {name} (ns) | {peer} (ns) | difference (ns) | {peer}, kit's Liberty (ns) |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for corner in order:
+            comparison = comparisons[corner]
+            for row in comparison["checks"]:
+                lines.append(f"| {compare.check_name(row['check'])} | {corner} | {comparison['points'][row['point']].name} "
+                             f"| {number(row['ours'])} | {number(row['bench'])} | {row['ours'] - row['bench']:+.4f} | {number(row['kit'])} |")
+        lines += [""]
 
     if known:
         lines += ["## Known weakness" + ("es" if len(known) > 1 else ""), ""]

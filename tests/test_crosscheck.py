@@ -1,12 +1,13 @@
 """The second simulation of the kit comparison: its judgement, its deck and one real transient."""
 
+import shutil
 from pathlib import Path
 
 import pytest
 
 from orc import compare, crosscheck
 from orc.characterise import CellSpec, load_cell
-from orc.spice import load_corner, read_subckt
+from orc.spice import load_corner, number, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -156,3 +157,81 @@ def test_failed_command_leaves_no_record(tmp_path, capsys):
     assert crosscheck.main(["--corner", "nokit_corner", "--point", "fanout 4", "--out", str(out), "iso_and_x1"]) == 1
     assert not out.exists()
     assert "no [[corner]] named 'nokit_corner'" in capsys.readouterr().err
+
+
+# flip-flops
+
+RDFFR = ("rdffr_x1", ROOT / "cells" / "rdffr_x1" / "cell.toml", ROOT / "tests" / "cases" / "char_rdffr_x1.cdl")
+DFRBP = ("sg13g2_dfrbp_1", ROOT / "tech" / "peers" / "sg13g2_dfrbp_1.toml", FIXTURES / "char_sg13g2_dfrbp_1.spice")
+SAMPLE = ROOT / "tests" / "cases" / "char_rdffr_x1_tt.lib"
+CLOCKED = compare.Point("largest load", 0.3, {"rise": 1.2, "fall": 0.9})
+
+
+def clocked_text():
+    return crosscheck.clocked_deck(cells(RDFFR, DFRBP), load_corner(LIMITS, "tt"), CLOCKED, [("CLK", "Q"), ("CLK", "Q")],
+                                   [(), ("Q_N",)])
+
+
+def test_clocked_deck_clears_then_clocks_a_one_and_a_zero():
+    text, names = clocked_text()
+    lines = text.splitlines()
+    window = crosscheck.edge_window(1.2, 0.3, 1.0)[1]
+    times, ramps = crosscheck.clocked_timeline(CLOCKED, window)
+    assert times["first"] == 1.0 and times["clock_fall"] == pytest.approx(1.0 + window)
+    assert times["data"] > times["clock_fall"] + ramps["fall"] and times["second"] > times["data"] + ramps["side"]
+    assert "vs0_retn c0_retn 0 1.2" in lines
+    assert [line for line in lines if line.startswith("vs1_reset_b ")][0].startswith("vs1_reset_b c1_reset_b 0 pwl(0 0 2e-10 0 ")
+    assert [line for line in lines if line.startswith("vs1_d ")][0].startswith("vs1_d c1_d 0 pwl(0 1.2 ")
+    assert "co1_q_n c1_q_n 0 1e-15" in lines and "cl1 c1_load 0 3e-13" in lines
+    rise = [line for line in lines if line.startswith(".meas tran d1r ")][0]
+    fall = [line for line in lines if line.startswith(".meas tran d1f ")][0]
+    assert "trig v(c1_clk) val=0.6 td=1e-09 rise=1" in rise and rise.endswith("rise=1")
+    assert f"trig v(c1_clk) val=0.6 td={number(times['second'] * 1e-9)} rise=1 targ v(c1_q)" in fall and fall.endswith("fall=1")
+    assert {"e0r_vdd", "e0r_vddv", "e1f_vdd", "c1r"} <= set(names)
+
+
+def test_left_out_port_without_a_load_fails():
+    with pytest.raises(crosscheck.CheckError, match="netlist port Q_N is not in the cell description"):
+        crosscheck.clocked_deck(cells(RDFFR, DFRBP), load_corner(LIMITS, "tt"), CLOCKED, [("CLK", "Q"), ("CLK", "Q")])
+
+
+def test_flip_flop_without_a_clear_fails():
+    spec, subckt = cells(DFRBP)[0]
+    spec.sequential = {key: value for key, value in spec.sequential.items() if key != "clear"}
+    with pytest.raises(crosscheck.CheckError, match="gives none"):
+        crosscheck.clocked_instance(0, spec, subckt, "Q", *crosscheck.clocked_timeline(CLOCKED, 20.0), 0.3, 1.2, ("Q_N",))
+
+
+@pytest.mark.parametrize("share, holds", [(1 + crosscheck.ABSOLUTE_TOLERANCE * 0.98, True), (1 + crosscheck.ABSOLUTE_TOLERANCE * 1.02, False),
+                                          (1 - crosscheck.ABSOLUTE_TOLERANCE * 0.98, True), (1 - crosscheck.ABSOLUTE_TOLERANCE * 1.02, False),
+                                          (2.0, False), (0.5, False)])
+def test_own_figure_at_the_tolerance(share, holds):
+    assert (crosscheck.judge_values("rdffr_x1", {"rise": (1.43 * share, 1.43)}) == []) == holds
+
+
+def test_own_figures_swapped_fail():
+    """rise 1.43 and fall 1.25 ns, 14 % apart, as rdffr_x1 at 0.3 pF."""
+    problems = crosscheck.judge_values("rdffr_x1", {"rise": (1.25, 1.43), "fall": (1.43, 1.25)})
+    assert len(problems) == 2 and problems[0].startswith("rdffr_x1 rise: simulated 1.25, table 1.43")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), None])
+def test_own_figure_that_is_no_positive_number_fails(value):
+    assert "not both positive numbers" in crosscheck.judge_values("rdffr_x1", {"energy": (value, 80.0)})[0]
+
+
+def test_one_transient_of_both_flip_flops(tmp_path):
+    """rdffr_x1 against the Liberty the characteriser made from the same netlist, and sg13g2_dfrbp_1 against the kit's
+    Liberty, which stands in for the bench until the kit cell is characterised on it. The kit's Liberty counts the energy
+    that charges the load, 0.3 pF times (1.2 V) squared or 432 fJ, which our bench leaves out, so only that energy misses."""
+    for cell, source in (("rdffr_x1", RDFFR[2]), ("sg13g2_dfrbp_1", DFRBP[2])):
+        shutil.copy(source, tmp_path / f"{cell}.spice")
+    kit = compare.kit_liberty(compare.corners()["tt"])
+    record = crosscheck.check("rdffr_x1", "tt", "largest load", folder=tmp_path / "run", netlist=str(tmp_path / "{cell}.spice"),
+                              our_lib=SAMPLE, peer_lib=kit, kit_lib=kit, our_lef=CASES / "compare_cells.lef")
+    assert [problem.split(":")[0] for problem in record["problems"]] == ["energy", "sg13g2_dfrbp_1 energy"]
+    ours = record["absolute"]["rdffr_x1"]
+    for figure in ("rise", "fall", "energy"):
+        assert ours[figure]["simulated"] == pytest.approx(ours[figure]["table"], rel=crosscheck.ABSOLUTE_TOLERANCE)
+    peer = record["absolute"]["sg13g2_dfrbp_1"]["energy"]
+    assert peer["simulated"] + 0.3 * 1.2 ** 2 * 1e3 == pytest.approx(peer["table"], rel=0.05)

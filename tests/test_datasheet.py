@@ -1,5 +1,6 @@
 """Datasheets from the linear test tables and small sign-off value files."""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -138,3 +139,188 @@ def test_output_that_follows_data_under_enable_fails():
                            {"name": "Y", "direction": "output", "function": "A & ISO"}]}
     with pytest.raises(datasheet.DatasheetError, match="does not hold one level"):
         datasheet.summary(description)
+
+
+# the retention flip-flop
+
+SEQ = CASES / "compare_seq_typ.lib"
+SEQ_BOTH = {"tt": SEQ, "ss": SEQ}
+RET_VALUES = CASES / "datasheet_ret_values.csv"
+SAMPLE = ROOT / "tests" / "cases" / "char_rdffr_x1_tt.lib"
+FANOUT = 4 * 0.0028
+RISE, FALL = (0.02 + 2 * FANOUT) / 0.9, 0.015 + 1.5 * FANOUT + 0.05 * (0.02 + 2 * FANOUT) / 0.9
+
+
+def flop_page(values=RET_VALUES, **sources):
+    chosen = {"libs": SEQ_BOTH, "peer_libs": SEQ_BOTH, "kit_libs": SEQ_BOTH, "lef": LEF, **sources}
+    return page("rdffr_x1", values, **chosen)
+
+
+def flop_root(tmp_path, cell=None, pending=None):
+    """A project root with the flip-flop's description (its text changed by cell), the peers, signoff and the benches."""
+    for folder in ("tech/peers", "signoff", "benches"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "cells" / "rdffr_x1").mkdir(parents=True)
+    text = (ROOT / "cells" / "rdffr_x1" / "cell.toml").read_text()
+    (tmp_path / "cells" / "rdffr_x1" / "cell.toml").write_text(cell(text) if cell else text)
+    if pending is not None:
+        (tmp_path / "signoff" / "pending").write_text(pending((tmp_path / "signoff" / "pending").read_text()))
+    return tmp_path
+
+
+def test_function_of_the_flip_flop():
+    text = flop_page()
+    assert ("Function: Q = IQ. rdffr_x1 is a flip-flop. Q takes D at each rising edge of CLK, and is cleared while RESET_B is low. "
+            "RETN is the retention pin, active low. While RETN is low the slave") in text
+    assert "The cell is 13.44 by 7.56 um, two rows high." in text
+
+
+def test_pins_and_supplies_of_the_flip_flop():
+    text = flop_page()
+    assert "| CLK | input | VDDV | clock, rising edge | 3.8 |" in text
+    assert "| RESET_B | input | VDDV | asynchronous clear, active low | 3 |" in text
+    assert "| RETN | input | VDD | retention, active low | 5.1 |" in text
+    assert "| Q | output | VDDV | IQ |  |" in text
+    assert "| VDD | backup_power | RETN | the retention latch, its clock and clear gating and the inverter of RETN |" in text
+    assert "| VDDV | primary_power | CLK, D, RESET_B, Q | the clock inverters, the master and the output inverter |" in text
+
+
+def test_figures_of_the_flip_flop_by_hand():
+    """At fanout 4 the clock rises at RISE and falls at FALL, the slews of Q of sg13g2_dfrbp_1."""
+    text = flop_page()
+    figure = lambda value: f"{value:.4g}"
+    assert f"| delay CLK to Q, output rise | {figure(0.30 + 3 * FANOUT + 0.1 * RISE)} | " in text
+    assert f"| delay RESET_B to Q, output fall | {figure(0.32 + 2 * FANOUT + 0.2 * FALL)} | " in text
+    assert f"| delay RETN to Q, output fall | {figure(0.36 + 2 * FANOUT + 0.3 * RISE)} | " in text
+    assert "delay RESET_B to Q, output rise" not in text
+    assert f"| setup, D falling against CLK rising | {figure(0.02 + 0.3 * FALL - 0.1 * RISE)} | " in text
+    assert f"| hold, D rising against CLK rising | {figure(-0.004 - 0.1 * RISE)} | " in text
+    assert f"| minimum pulse width, RESET_B low | {figure(0.18 + 0.3 * FALL)} | " in text
+    assert f"| switching energy RESET_B to Q, fall | {figure((0.043 + 0.01 * FANOUT + 0.01 * FALL) * 1e3)} | " in text
+    assert f"| clock energy, CLK rise plus fall with the state held | {figure((0.0225 + 0.01 * (RISE + FALL)) * 1e3)} | " in text
+    assert "| leakage (cell_leakage_power) | 790 | 790 | pW |" in text
+    assert "| 0 and 1 both kept through 1 us of sleep with VDDV at 0 V | 1 | 1 |  | at least 1 | signoff run signoff/cells.toml, bench ret" in text
+    assert "| VDD current of rdffr_x1 in sleep | 0.85 | 3.2 | nA | at most 5 |" in text
+    assert "| area, at every corner | 101.6 |  | um2 |" in text
+
+
+def test_sleep_and_wake_table():
+    text = flop_page()
+    table = text.split("## Sleep and wake\n\n")[1].split("\n\n## ")[0]
+    changes = [line.split(" | ")[1] for line in table.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    assert changes == ["CLK low", "RETN low", "ISO high", "SLEEP high", "SLEEP low", "wait, RETN still low and ISO still high",
+                       "ISO low", "RETN high", "CLK runs"]
+    assert "| 6, wake | wait, RETN still low and ISO still high | not yet measured, pending row orc:run:wake_wait | " in table
+    assert "| 1, sleep | CLK low |  | " in table
+
+
+def test_comparison_with_the_kit_flip_flop():
+    text = flop_page()
+    against = text.split("## Against sg13g2_dfrbp_1\n\n")[1]
+    assert "Q_N of sg13g2_dfrbp_1 is left out of its description on our bench." in against
+    assert "RETN meets no pin of sg13g2_dfrbp_1. sg13g2_dfrbp_1 has no retention pin." in against
+    ours, theirs = 0.30 + 3 * FANOUT + 0.1 * RISE, 0.20 + 3 * FANOUT + 0.1 * RISE
+    assert f"| delay CLK to Q, output rise (ns) | tt | fanout 4 | {ours:.4g} | {theirs:.4g} | {ours / theirs:.2f} | {theirs:.4g} |" in against
+    assert "| switching energy RESET_B to Q, fall (fJ) | ss | largest load |" in against
+    assert "| clock energy, CLK with the state held, rise plus fall (fJ) | tt | fanout 4 |" in against
+    ours, theirs = 0.005 + 0.1 * RISE, 0.11 + 0.2 * RISE
+    assert (f"| setup, D rising against CLK rising | tt | fanout 4 | {ours:.4g} | {theirs:.4g} | {ours - theirs:+.4f} "
+            f"| {theirs:.4g} |") in against
+    assert "| area (um2) |  |  | 101.6 | 52.62 | 1.93 |  |" in against
+
+
+@pytest.mark.parametrize("order", [(0.85, 1.2), (1.2, 0.85)])
+def test_sleep_leakage_takes_the_largest_run(tmp_path, order):
+    rows = ["ret_held,tt,1,,extracted", "ret_held,ss,1,,extracted", f"ret_leak,tt,{order[0]},nA,extracted",
+            f"ret_leak,tt vdd=1.1,{order[1]},nA,extracted", "ret_leak,ss,3.2,nA,extracted"]
+    assert "| VDD current of rdffr_x1 in sleep | 1.2 | 3.2 | nA | at most 5 |" in flop_page(values_file(tmp_path, *rows))
+
+
+def test_missing_sleep_leakage_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no value of row ret_leak at tt"):
+        flop_page(values_file(tmp_path, "ret_held,tt,1,,extracted", "ret_held,ss,1,,extracted", "ret_leak,ss,3.2,nA,extracted"))
+
+
+def test_wake_wait_off_the_pending_list_fails(tmp_path):
+    root = flop_root(tmp_path, pending=lambda text: "".join(line + "\n" for line in text.splitlines()
+                                                            if not line.startswith("orc:run:wake_wait ")))
+    with pytest.raises(datasheet.DatasheetError, match="orc:run:wake_wait, which is no longer on the pending list"):
+        datasheet.sequence_rows(datasheet.cells.load("rdffr_x1", root), root)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    root = flop_root(tmp_path)
+    (root / "signoff" / "pending").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="signoff/pending: No such file"):
+        datasheet.sequence_rows(datasheet.cells.load("rdffr_x1", root), root)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('change = "CLK low"', 'change = "CLK low"\nwhen = "first"', 1), "unknown keys when"),
+    (lambda text: text.replace('phase = "sleep"', 'phase = "nap"', 1), "phase 'nap', not sleep or wake"),
+    (lambda text: text.replace('phase = "sleep"', 'phase = "wake"', 1), "the sleep steps must come first"),
+    (lambda text: text.replace('why = "CLK must stay low', 'reason = "CLK must stay low', 1), "unknown keys reason"),
+    (lambda text: text.replace('does = "The flip-flop works as before sleep."', 'does = " "', 1), "step 9 has no does"),
+    (lambda text: text.replace('phase = "wake"', 'phase = "sleep"'), "the sleep steps must come first"),
+])
+def test_garbled_sequence_fails(tmp_path, edit, message):
+    root = flop_root(tmp_path, cell=edit)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.sequence_rows(datasheet.cells.load("rdffr_x1", root), root)
+
+
+def test_feeds_of_an_unknown_supply_fail(tmp_path):
+    root = flop_root(tmp_path, cell=lambda text: text.replace('feeds = { VDD =', 'feeds = { VDDX =', 1))
+    with pytest.raises(datasheet.DatasheetError, match="feeds must map supplies of the cell"):
+        datasheet.render("rdffr_x1", root=root, values_path=RET_VALUES, loaded=LOADED, libs=SEQ_BOTH, peer_libs=SEQ_BOTH,
+                         kit_libs=SEQ_BOTH, lef=LEF)
+
+
+def cut(tmp_path, start, group):
+    """A copy of the flip-flop library without the first group of rdffr_x1 that begins with the text given, after start."""
+    text = SEQ.read_text()
+    begin = text.index(group, text.index(start, text.index("cell (rdffr_x1)")))
+    end = text.index("\n      }\n", begin) + len("\n      }\n")
+    path = tmp_path / "cut.lib"
+    path.write_text(text[:begin].rstrip(" ") + text[end:])
+    return path
+
+
+def test_missing_clear_pulse_width_fails(tmp_path):
+    path = cut(tmp_path, "pin (RESET_B)", 'timing () {\n        related_pin : "RESET_B";')
+    with pytest.raises(compare.CompareError, match="rdffr_x1 has no min_pulse_width fall_constraint of RESET_B against RESET_B to meet"):
+        flop_page(libs={"tt": path, "ss": path})
+
+
+def test_missing_clock_energy_fails(tmp_path):
+    text = SEQ.read_text()
+    start = text.index("pin (CLK)", text.index("cell (rdffr_x1)"))
+    path = tmp_path / "no_clock_power.lib"
+    path.write_text(text[:start] + text[start:].replace("internal_power ()", "internal_pwr ()", 5))
+    with pytest.raises(compare.CompareError, match="rdffr_x1 pin CLK: no internal_power group of its own"):
+        flop_page(libs={"tt": path, "ss": path})
+
+
+def test_arcs_that_differ_between_corners_fail(tmp_path):
+    path = cut(tmp_path, "pin (Q)", 'timing () {\n        related_pin : "RETN";')
+    with pytest.raises(datasheet.DatasheetError, match="the arcs of tt and ss differ"):
+        flop_page(libs={"tt": SEQ, "ss": path})
+
+
+def test_garbled_flip_flop_library_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(SEQ.read_text().replace("ff (IQ, IQN) {", "ff (IQ, IQN) {{", 1))
+    with pytest.raises(compare.CompareError, match="line"):
+        flop_page(libs={"tt": path, "ss": path})
+
+
+def test_page_from_the_characteriser_sample():
+    """The characteriser's own Liberty of rdffr_x1, at both corners, with the kit's Liberty standing in for the bench."""
+    kits = {corner: compare.kit_liberty(compare.corners()[corner]) for corner in ("tt", "ss")}
+    sample = {"tt": SAMPLE, "ss": SAMPLE}
+    text = flop_page(libs=sample, peer_libs=kits, kit_libs=kits)
+    result = compare.compare("rdffr_x1", compare.corners()["tt"], ROOT, LOADED, our_lib=SAMPLE, peer_lib=kits["tt"],
+                             kit_lib=kits["tt"], our_lef=LEF)
+    rise = [row for row in result["delays"] if row["point"] == 0 and row["edge"] == "rise"][0]["ours"]
+    assert f"| delay CLK to Q, output rise | {rise:.4g} | " in text
+    assert "| minimum pulse width, CLK low |" in text and "| delay RETN to Q, output fall |" in text

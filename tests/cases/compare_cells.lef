@@ -12,4 +12,10 @@ MACRO iso_and_x1
   SIZE 1.92 BY 3.78 ;
   SITE CoreSite ;
 END iso_and_x1
+MACRO rdffr_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 13.44 BY 7.56 ;
+  SITE CoreSite_2h ;
+END rdffr_x1
 END LIBRARY
