@@ -56,7 +56,7 @@ def cell_netlist(cell):
     return ROOT / "cells" / cell / f"{cell}.cdl"
 
 
-@pytest.mark.parametrize("name", ["iso_clamp.sp", "aon_swing.sp"])
+@pytest.mark.parametrize("name", ["iso_clamp.sp", "aon_swing.sp", "ret_retention.sp"])
 def test_deck_form(name):
     text = (ROOT / "benches" / name).read_text()
     assert text.startswith("* ")
@@ -125,3 +125,74 @@ def test_swing_of_a_buffer_on_vddv_fails(tmp_path):
     """A buffer wrongly fed from VDDV barely moves X in sleep."""
     found = ngspice(tmp_path, deck_body("aon_swing.sp"), "tt", [CASES / "bench_aon_on_vddv.cdl"])
     assert found["sleep_swing_pct"] < 90
+
+
+# ret.held and ret.sleep_leak_na
+
+def sleep_current(folder, corner, stored, netlist):
+    """VDD current in nA of one flip-flop in the sleep state, from an operating point."""
+    vdd = CORNERS[corner]["vdd"]
+    body = "\n".join([
+        "vvss vss 0 0",
+        "vvdd vdd 0 {vdd}",
+        "vvddv vddv 0 0",
+        "vclk clk 0 0",
+        "vd d 0 0",
+        "vrst reset_b 0 0",
+        "vret retn 0 0",
+        "xdut clk d reset_b retn q vdd vddv vss rdffr_x1",
+        f".nodeset v(xdut.lq)={stored * vdd}",
+        ".control",
+        "op",
+        "let leak_na = -i(vvdd) * 1e9",
+        "let stored = v(xdut.lq)",
+        "print leak_na stored",
+        ".endc",
+    ])
+    found = ngspice(folder, body, corner, [netlist])
+    assert found["stored"] == pytest.approx(stored * vdd, abs=0.01), "the operating point lost the stored value"
+    return found["leak_na"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_retention_keeps_both_values(tmp_path, corner):
+    found = ngspice(tmp_path, deck_body("ret_retention.sp"), corner, [cell_netlist("rdffr_x1")])
+    vdd = CORNERS[corner]["vdd"]
+    assert found["held"] == 1
+    assert found["q0_stored"] == pytest.approx(0, abs=0.01)
+    assert found["q1_stored"] == pytest.approx(vdd, abs=0.01)
+    assert found["q1_woken"] == pytest.approx(vdd, abs=0.01)
+    assert found["lq1_slept"] == pytest.approx(vdd, abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sleep_current_matches_operating_point(tmp_path, corner):
+    """The transient's sleep current against the larger of two operating points, one per stored value.
+    The transient still settles a little at tt, so the bound is loose there but still catches 2x."""
+    found = ngspice(tmp_path / "bench", deck_body("ret_retention.sp"), corner, [cell_netlist("rdffr_x1")])
+    expected = max(sleep_current(tmp_path / f"op{stored}", corner, stored, cell_netlist("rdffr_x1")) for stored in (0, 1))
+    assert expected > 0.05
+    assert found["sleep_leak_na"] == pytest.approx(expected, rel={"tt": 0.4, "ss": 0.1}[corner])
+
+
+def test_sleep_current_takes_the_larger_cell(tmp_path):
+    """With 1 nA more on one cell and 3 nA more on the other, in both orders, the figure is the 3 nA cell's.
+    Each cell leaks under 1 nA at tt, so the figure lies between 3 and 4 nA."""
+    for name, first, second in (("a", "1n", "3n"), ("b", "3n", "1n")):
+        deck = deck_body("ret_retention.sp", lambda text: text.replace(
+            "xdut0 clk", f"rextra0 vdd0 0 {{vdd / {first}}}\nrextra1 vdd1 0 {{vdd / {second}}}\nxdut0 clk"))
+        found = ngspice(tmp_path / name, deck, "tt", [cell_netlist("rdffr_x1")])
+        assert 3 < found["sleep_leak_na"] < 4
+
+
+def test_retention_fails_with_the_latch_on_vddv(tmp_path):
+    """A flip-flop whose VDD devices are all moved to VDDV loses its state in sleep."""
+    text = cell_netlist("rdffr_x1").read_text()
+    broken = re.sub(r"(?m)^(M\S+ .*?) VDD (VDD|VSS) ", r"\1 VDDV \2 ", text)
+    broken = re.sub(r"(?m)^(M\S+ \S+ \S+) VDD ", r"\1 VDDV ", broken)
+    assert broken != text
+    path = tmp_path / "rdffr_x1.cdl"
+    path.write_text(broken)
+    found = ngspice(tmp_path / "bench", deck_body("ret_retention.sp"), "tt", [path])
+    assert found["held"] == 0
+    assert found["lq1_slept"] < 0.9 * CORNERS["tt"]["vdd"]
