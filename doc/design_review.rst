@@ -38,7 +38,7 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - In sleep RESET_B sits near 0 V, so only RETN keeps the slave's clear enable off. An NMOS strike of the reference paper's 34.22 fC on that node overcomes its pull-up long enough to drag Q past the trip point of QB2, and nothing restores Q afterwards.
      - major
      - The clear stack inside the latch has a series device gated by RETN. The clear-enable and pass-enable nodes are struck like the storage nodes.
-     - Issue 4 for the circuit. The Qcrit and paper-charge runs on both enable nodes come with the Qcrit study, on signoff/pending.
+     - cells/rdffr_x1/rdffr_x1.cdl: MN17, gated by RETN, in series with MN16 in the clear stack. A fresh review of the plan struck CE at ss and found it held at 512 fC in both stored values (schematic, before C-2). The Qcrit and paper-charge runs on both enable nodes come with the Qcrit study, on signoff/pending.
    * - DR-6
      - The Yosys and routed netlists carry no supplies. With USE_POWER_PINS our supply ports float and every output is X, and without it no cell can lose power. Toggling a timing notifier that starts at X changes nothing.
      - major
@@ -48,17 +48,17 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - The Qcrit bisection never simulated its end points. A node that never flips came out near the top of the range, and a broken deck that flips at any charge came out near zero and let both margins pass.
      - major
      - A 0 fC run must hold or the bench fails. The charge then doubles from 1 fC until a run flips, up to 512 fC, and a node that holds at 512 fC is reported as a lower bound and listed apart.
-     - Issue 4, where the delay sweep first uses the search, by unit tests against stub circuits that never flip, always flip or print garbage.
+     - tests/test_qcrit.py: the search of orc/qcrit.py against stub circuits that never flip, always flip, flip just either side of a doubling or a bisection step, or print garbage.
    * - DR-8
      - Ten bisection steps over 100 fC leave a step of about 0.1 fC, so a true 0.2 fC margin can read just under the limit and fail, and a margin just under the limit can read well over it and pass.
      - major
      - The search bisects until its bounds are 0.01 fC apart. A margin is the delayed variant's lower bound minus the conventional variant's upper bound.
-     - Issue 4 for the search resolution. Unit tests with margins just either side of 0.2 fC come with the Qcrit study, on signoff/pending.
+     - tests/test_qcrit.py: the 0.01 fC resolution, and margins just either side of 0.2 fC.
    * - DR-9
      - Characterising rdffr_x1 on the kit's full grids takes about 1,180 runs per corner, roughly twice the 2-core time planned for all of Release 1, and Release 2's flip-flops would break the 60-minute CI limit.
      - blocker
      - One transient per input slew carries a copy of the cell for each load, and constraint grids are 3 by 3 with warm-started searches. CI prints every step's time, and the 2-core total is measured at the first sequential cell before the next is added.
-     - .ci/run prints the time of every step today. The 2-core total with rdffr_x1 in is issue 4.
+     - .ci/run prints the time of every step. Characterising rdffr_x1's schematic took 348 s at tt and 281 s at ss on 2 jobs. The 2-core CI total with the cell in waits on its layout, on signoff/pending as orc:run:ci_time_rdffr.
    * - DR-10
      - An even-site rule for cell widths assumed Metal2 tracks on the 0.48 um site grid. The platform's Metal2 tracks are 0.42 um apart, so the rule gained nothing and cost aon_buf_x2 a site.
      - minor
@@ -73,7 +73,7 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - Sleep can start in the middle of a conversion. The state register, an rdffr_x1, still says converting on wake, but the bit pointer in kit flip-flops comes up random, so done never rises or rises with a wrong code. A bench that only sleeps after a finished conversion passes.
      - major
      - Rule for the SAR control block: the bit pointer is built from rdffr_x1 like the rest of the state, and the sleep-wake bench also sleeps after the fifth bit and must finish with the right code.
-     - Issue 4 for the registers. The mid-conversion sleep-wake run comes with issue 10, on signoff/pending.
+     - The RTL with rdffr_x1 for every register, the bit pointer included, is on branch wip/rdffr-block and waits on the cell's layout (orc:rule:bit_pointer_retained). The mid-conversion sleep-wake run comes with issue 10, on signoff/pending.
    * - R2-2
      - If a Via2 cut is missed, or a later legalisation moves a double-height cell after its cuts are placed, its VDD track no longer meets the stripe and the latch or header has no supply. The powered netlist is written with VDD on every instance and the always-on net check reads signal nets only, so no planned check would notice.
      - major
@@ -88,7 +88,7 @@ Rows DR-1 to DR-11 were worked with numbers from the kit's files, the flow scrip
      - In sleep with Q at 1, a strike on the pass-enable node opens the pass gate, and the unpowered master's output PMOS conducts from Q to VDDV at 0 V. Q falls, QB2 flips and cuts the restoring stack, so the delay does not help. With the enable nodes left out of the storage-node list, qcrit.worst_margin_fc can miss this.
      - major
      - Rule for rdffr_x1 and its study variants: a second transmission gate driven directly by RETN sits in series with the pass gate, and both enable nodes count in qcrit.worst_margin_fc.
-     - Issue 4 for the circuit. The margin over both enable nodes comes with the Qcrit study, on signoff/pending.
+     - cells/rdffr_x1/rdffr_x1.cdl: MN15 and MP15, driven by RETN and RETNB, in series with the clocked pass gate. A fresh review of the plan struck PE and PEB at ss and found both held at 512 fC (schematic, before C-2). The margin over both enable nodes comes with the Qcrit study, on signoff/pending.
    * - P-1
      - The island's vertical limit of y = 0.21 to 7.35 um keeps NW.b1 from a flipped kit row, but the ptap Activ under each VSS rail reaches y = 0.15 um across the whole width, so an island drawn to the limit sits 0.06 um from it, under the 0.24 um of NW.f. The template scan found it on its first run.
      - major
@@ -165,9 +165,56 @@ A fresh review of the block as built, given only the requirements and the block'
      - The strap test has exactly as many double-height cells as VSS straps, takes them in name order, and puts none under a VDD strap, so Via2 under the Via3 stack of a VDD strap is never checked by DRC.
      - minor
      - None yet: the block has three double-height cells. When rdffr_x1 brings 22 more, the strap test takes one cell of each kind and also fills the VDD strap columns.
-     - Issue 4, by signoff routed on the strap variant. Listed here until then.
+     - The strap test that takes one cell of each double-height kind under the VSS and the VDD straps is on branch wip/rdffr-block with the rdffr_x1 registers and waits on the cell's layout. Listed here until then.
    * - B-6
      - dont_touch.tcl froze every output net of our cells, so once the registers are rdffr_x1 the resizer could not buffer their Q nets (busy has 8 loads and got a kit buffer in both runs).
      - minor
      - Only the X nets of aon_buf_x2, the Y nets of iso_and_x1 and the always-on port nets are dont_touch.
      - The dont_touch line of the floorplan log, 27 nets.
+
+A fresh review of the plan for rdffr_x1, given only the requirements, the plan and its first CDL, gave rows C-1 to C-5, and the delay sweep gave C-6 and C-7. Each was worked with ngspice runs on the schematic at ss (1.08 V, 125 C) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C-1
+     - With the forward stage two high, as first planned, the pass path (master output inverter through two transmission gates in series) could not pull the latch node LQ past the trip point of QB2, and LQ stayed at 0.39 V at tt. The flip-flop could not be written.
+     - blocker
+     - A third device gated by PE in the PMOS stack and one gated by PEB in the NMOS stack turn the forward stage off while the pass path writes. In sleep PE is low and PEB high, so the stacks restore LQ as before.
+     - tests/test_benches.py, where the ret bench (benches/ret_retention.sp) stores a 0 and a 1 through a clock edge on the schematic. signoff logic and arcs judge it once the cell has a layout.
+   * - C-2
+     - With a fast QB2 the delay stage hardly helped. LQ's Qcrit gained 7.7 % and 8.0 % over the latch without delay, and a longer delay made it worse, because once LQ passes QB2's trip point both stacks are off and LQ floats whatever the delay.
+     - major
+     - QB2's inverter is long and weak (W 0.30 um, L 0.80 um), so that a short glitch passes before QB2 cuts the restoring stack, and Q is driven from QB1, so the slow QB2 stays off the clock-to-Q path.
+     - doc/rdffr_delay_sweep.md (make delay-sweep): 12.4 % gain at ss with the chosen L of 0.4 um. qcrit.delay_gain_pct itself comes with the Qcrit study, on signoff/pending as orc:seu.
+   * - C-3
+     - The third device of C-1 cut LQ's restoring current, and Qcrit fell 10 to 14 % below the two-high stacks, under a conventional latch of the same widths.
+     - major
+     - The stack devices are widened to 0.96 um (PMOS) and 0.64 um (NMOS). PE turns the stacks off during a write, so the width costs no write strength.
+     - doc/rdffr_delay_sweep.md, the margin over a conventional stand-in (+3.24 fC at ss). qcrit.worst_margin_fc on the study variants comes with the Qcrit study.
+   * - C-4
+     - The series nodes MN25S and MP23S follow LQ through a device that is on in sleep, and PX and MN16S reach LQ when a strike drives them past a rail. MN25S flipped at 10.16 fC, below LQ itself, in the first CDL. None of them was on the strike list.
+     - major
+     - Rule for the Qcrit study: those four nodes are struck like the storage nodes and count in qcrit.worst_margin_fc.
+     - The Qcrit study, on signoff/pending as orc:rule:strike_nodes.
+   * - C-5
+     - A strike just above Qcrit can leave LQ between the trip points of QB1's and QB2's inverters, where one stack is held off by QB1D and the other by QB2, so nothing drives LQ. In one run at ss LQ stayed at 0.50 V for 12 ns, and a reading 2 ns after the strike can take such a run for either outcome.
+     - major
+     - The search counts a run as held only if LQ is within 20 % of VDD of its stored rail 2 ns after the strike, so a floating LQ counts as flipped. How long LQ can float is not measured.
+     - tests/test_qcrit.py for the rule; the time LQ floats is on signoff/pending as orc:weakness:rdffr_x1_lq_float.
+   * - C-6
+     - The long gates of QB2's inverter and of the delay stage leak through their oxide. With QB2 at W 0.42 um and L 0.80 um the sleep current at ss rose from 3.06 to 4.32 nA, close to the 5 nA of ret.sleep_leak_na.
+     - major
+     - QB2's inverter is 0.30 um wide, and the delay stage's L is 0.4 um, the shortest that gives the sweep's best Qcrit. The ret bench then reads 0.62 nA at tt and 3.70 nA at ss on the schematic.
+     - tests/test_benches.py, which runs the ret bench on the schematic and compares its sleep current with an operating point. The ret_leak row in signoff judges the extracted netlist once the cell has a layout.
+   * - C-7
+     - The slave is written through two transmission gates in series while its stacks are off, and the write is only kept once QB2 has flipped. The minimum CLK high pulse and RESET_B low pulse come out two to four times those of sg13g2_dfrbp_1, and CLK to Q 1.4 to 1.7 times.
+     - minor
+     - None in this release: a faster write path needs wider pass gates and a stronger master output, which cost leakage and area. The figures stand in the datasheet and the kit comparison.
+     - The characterisation of the schematic with orc/characterise.py, checked by orc/seqcheck.py (tests/test_seqcheck.py), on signoff/pending as orc:weakness:rdffr_x1_write.

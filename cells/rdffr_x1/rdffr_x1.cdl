@@ -54,10 +54,10 @@ MN18 QB1 LQ VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP18 QB1 LQ VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MN19 QB2 LQ VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.80u ng=1
 MP19 QB2 LQ VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.80u ng=1
-MN20 DLY QB1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.80u ng=1
-MP20 DLY QB1 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.80u ng=1
-MN21 QB1D DLY VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.80u ng=1
-MP21 QB1D DLY VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.80u ng=1
+MN20 DLY QB1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.40u ng=1
+MP20 DLY QB1 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.40u ng=1
+MN21 QB1D DLY VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.40u ng=1
+MP21 QB1D DLY VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.40u ng=1
 MP22 MP22S QB1D VDD VDD sg13_lv_pmos m=1 w=0.96u l=0.13u ng=1
 MP23 MP23S QB2 MP22S VDD sg13_lv_pmos m=1 w=0.96u l=0.13u ng=1
 MP25 LQ PE MP23S VDD sg13_lv_pmos m=1 w=0.96u l=0.13u ng=1

@@ -8,13 +8,13 @@ A 10-bit SAR control block, built from the kit's cells and ours, is placed and r
 
 ## Cells
 
-Release 1 has four cells. aon_buf_x2 and iso_and_x1 are drawn, characterised and pass every check of `signoff run signoff/cells.toml` that concerns them, including the routed block. rdffr_x1 and sw_hdr_x8 follow, and the run stays SIGNOFF OPEN until they exist.
+Release 1 has four cells. aon_buf_x2 and iso_and_x1 are drawn, characterised and pass every check of `signoff run signoff/cells.toml` that concerns them, including the routed block. rdffr_x1 has its schematic, characteriser, model and benches, but its layout is not finished, so it is not yet in signoff/cells.toml. sw_hdr_x8 follows, and the run stays SIGNOFF OPEN until both exist.
 
 | cell | rows | supplies | function | state |
 | --- | --- | --- | --- | --- |
 | aon_buf_x2 | 2 | VDD, VSS | X = A, keeps driving while VDDV is off | built |
 | iso_and_x1 | 1 | VDDV, VSS | Y = A & !ISO, held low while ISO is high, also with VDDV off | built |
-| rdffr_x1 | 2 | VDDV, VDD | rising-edge DFF, RESET_B low clears, RETN low retains | not started |
+| rdffr_x1 | 2 | VDDV, VDD | rising-edge DFF, RESET_B low clears, RETN low retains | schematic and views, layout unfinished |
 | sw_hdr_x8 | 2 | VDD to VDDV | PMOS header, off while SLEEP is high | not started |
 
 Release 2 adds sw_hdr_x2, sw_hdr_ack_x4, iso_or_x1, rdffr_hard_x1, rdff_x2 and aon_inv_x1.
@@ -39,6 +39,8 @@ Layouts, extracted netlists and freshly built views go to build/ only. The Liber
 Double-height cells name their own site, CoreSite_2h (0.48 by 7.56 um), whose LEF is lef/orc_sites.lef. A block must read it before the cell LEFs and give it to `initialize_floorplan -additional_sites`, so that the placer puts every double-height cell on a row pair with VSS at both edges. On the kit's CoreSite alone the placer flips some of them onto odd rows, with VSS on a kit VDD line, and `check_placement` does not notice. `python3 -m orc.rows DB.odb` checks that every VSS rail of every instance lies on a VSS line of the rows, and tests/test_rows.py places a small mixed netlist both ways with OpenROAD.
 
 `make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read signoff/pending beside its result. It also runs `make compare-check`, which simulates one ratio of the kit comparison again in a single ngspice transient and fails if it lies more than 5 % from the ratio of the tables.
+
+rdffr_x1's retention latch is the delayed dual-feedback latch of the reference paper, and doc/rdffr_delay_sweep.md gives the sweep of its feedback delay at tt and ss that set the delay stage, made by `make delay-sweep` (about 16 minutes on 3 jobs, not part of `make test`). The characteriser handles flip-flops: CLK to Q, clear, setup, hold, recovery, removal and pulse widths, with 3 by 3 constraint tables whose searches start from a neighbour's result and stop at 1 ps. `make lib-check` simulates the flip-flop's constraints and pulse widths again against the built tables (orc/seqcheck.py). benches/ret_retention.sp keeps a 0 and a 1 through 1 us of sleep and reads the sleep current; tests/test_benches.py runs it on the schematic.
 
 `make compare` extracts the kit cells named as peers, characterises them on our bench into build/compare/, and writes doc/kit_comparison.md, which compares each of our cells with its peer arc by arc at fanout 4 and at the largest load. `make datasheets` writes cells/NAME/datasheet.md from the committed views, the comparison and the figures of the last signoff run.
 
