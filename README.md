@@ -58,7 +58,7 @@ A second run of the same flow, the strap variant, fixes an aon_buf_x2 under each
 
 .ci/run builds a fresh clone with `make` and `make test`, with an empty HOME, after installing the packages it needs. It prints the time of every step and signoff/pending at the end.
 
-On 2 cores a whole CI run took 774 s: install 9 s, the targets of `make` 395 s (366 s of it the two flow runs of the SAR control block, 22 s characterisation at both corners) and `make test` 370 s. `make test` holds the unit tests (46 s), the block's gate-level runs and checks, the strap variant's routed check, signoff with its three faults (188 s, most of it the flow run of no_vdd_cuts) and the kit peers' characterisation. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5278f80, with the step times it printed, well inside the 60-minute limit.
+On 2 cores a whole CI run took 964 s: install 10 s, the targets of `make` 428 s (390 s of it the two flow runs of the SAR control block, 28 s characterisation at both corners) and `make test` 526 s. `make test` holds the unit tests (212 s), the block's gate-level runs and checks, the strap variant's routed check, signoff with its three faults and the kit peers' characterisation. That is `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit e6e20d4, with the step times it printed, well inside the 60-minute limit. rdffr_x1 is not characterised in that run, because its layout is unfinished, so the 2-core time with the flip-flop in is still to be measured.
 
 ## Repository
 
