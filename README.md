@@ -40,7 +40,7 @@ Double-height cells name their own site, CoreSite_2h (0.48 by 7.56 um), whose LE
 
 `make test` fails on SIGNOFF FAIL and passes on SIGNOFF OPEN, so read signoff/pending beside its result. It also runs `make compare-check`, which simulates one ratio of the kit comparison again in a single ngspice transient and fails if it lies more than 5 % from the ratio of the tables.
 
-rdffr_x1's retention latch is the delayed dual-feedback latch of the reference paper, and doc/rdffr_delay_sweep.md gives the sweep of its feedback delay at tt and ss that set the delay stage, made by `make delay-sweep` (about 16 minutes on 3 jobs, not part of `make test`). The characteriser handles flip-flops: CLK to Q, clear, setup, hold, recovery, removal and pulse widths, with 3 by 3 constraint tables whose searches start from a neighbour's result and stop at 1 ps. `make lib-check` simulates the flip-flop's constraints and pulse widths again against the built tables (orc/seqcheck.py). benches/ret_retention.sp keeps a 0 and a 1 through 1 us of sleep and reads the sleep current; tests/test_benches.py runs it on the schematic.
+rdffr_x1's retention latch is the delayed dual-feedback latch of the reference paper, and doc/rdffr_delay_sweep.md gives the sweep of its feedback delay at tt and ss that set the delay stage, made by `make delay-sweep` (about 16 minutes on 3 jobs, not part of `make test`). The characteriser handles flip-flops: CLK to Q, clear, setup, hold, recovery, removal and pulse widths, with 3 by 3 constraint tables whose searches start from a neighbour's result and stop at 1 ps. Its setup, hold, recovery and removal probes start the master with the clock high, and rdffr_x1 fails at the hold and removal that they give after other histories, such as a last clock edge that stored 1 or a clear while the clock was low (signoff/pending). `make lib-check` simulates the flip-flop's constraints and pulse widths again against the built tables (orc/seqcheck.py). benches/ret_retention.sp keeps a 0 and a 1 through 1 us of sleep and reads the sleep current; tests/test_benches.py runs it on the schematic.
 
 `make compare` extracts the kit cells named as peers, characterises them on our bench into build/compare/, and writes doc/kit_comparison.md, which compares each of our cells with its peer arc by arc at fanout 4 and at the largest load. `make datasheets` writes cells/NAME/datasheet.md from the committed views, the comparison and the figures of the last signoff run.
 
