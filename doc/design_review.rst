@@ -219,7 +219,7 @@ A fresh review of the plan for rdffr_x1, given only the requirements, the plan a
      - None in this release: a faster write path needs wider pass gates and a stronger master output, which cost leakage and area. The figures stand in the datasheet and the kit comparison.
      - The characterisation of the schematic with orc/characterise.py, checked by orc/seqcheck.py (tests/test_seqcheck.py), on signoff/pending as orc:weakness:rdffr_x1_write.
    * - C-8
-     - At tt the schematic fails the model's hold (-1.9 ps) after an edge that stored 1, and its removal (15 ps) after a clear with the clock low.
+     - The schematic fails the model's tt hold (-1.9 ps) after an edge storing 1 and removal (15 ps) after a clear with the clock low.
      - major
      - None yet. The characteriser presets the master with the clock high.
      - signoff/pending, orc:rebuilt:rdffr_x1_model.
